@@ -1,0 +1,42 @@
+* gyrosar_tb.inc: the bench around the whole converter, shared by dc, wake, power and pd.
+* The deck sets: vdiff (VINP - VINN, V), and tw1, tw2, tw3 (WAKE rises at tw1, falls at tw2,
+* rises again at tw3; a time past the run's end leaves that edge out).
+* Sources: inputs through 500 ohm, VREFIN through 1 kohm, CLK, WAKE and RST_N through 50 ohm with
+* 1 ns edges. Each output loaded by a logic input and its wire (10 fF).
+
+* supply and reference
+vdda vdda 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vrefin 1k
+* input: common mode 0.6 V, each side through 500 ohm
+vinp inps 0 {0.6 + vdiff / 2}
+vinn inns 0 {0.6 - vdiff / 2}
+rinp inps vinp 500
+rinn inns vinn 500
+* clock 16 MHz, reset released at 100 ns, wake as the deck sets
+vclk clks 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
+rrst rsts rst_n 50
+vwake wakes 0 pwl(0 0 {tw1} 0 {tw1 + 1n} {vdd} {tw2} {vdd} {tw2 + 1n} 0 {tw3} 0 {tw3 + 1n} {vdd})
+rwake wakes wake 50
+* Rz trim nominal
+vrzt1 rzt1 0 0
+vrzt0 rzt0 0 0
+
+xdut vdda 0 vrefin vinp vinn clk wake rst_n rzt1 rzt0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid gyrosar
+cl9 dout9 0 10f
+cl8 dout8 0 10f
+cl7 dout7 0 10f
+cl6 dout6 0 10f
+cl5 dout5 0 10f
+cl4 dout4 0 10f
+cl3 dout3 0 10f
+cl2 dout2 0 10f
+cl1 dout1 0 10f
+cl0 dout0 0 10f
+clv valid 0 10f
+
+.include $ROOT/spice/refbuf.spice
+.include $ROOT/spice/gyrosar.spice

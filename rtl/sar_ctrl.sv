@@ -1,0 +1,250 @@
+// sar_ctrl: successive-approximation controller of gyrosar (hand-written, synthesisable).
+//
+// Clock CLK 16 MHz (62.5 ns) from the bench. One frame is 32 cycles = 2 us = 500 kS/s.
+// Rising edges of a frame are numbered 0..31 (fc); "k.5" is the falling edge after edge k.
+//   Track:  edge 0 .. SAMP high (bottom plates on VIN), ST high (top plates on VCM).
+//           ST falls at 1.5 (the sampling instant), SAMP falls at edge 2.
+//   Bit b (9..0) owns edges f = 2 + 3*(9-b), f+1, f+2:
+//           f    the trial code goes out on DP (DN = ~DP),
+//           f+2  CLKC rises (125 ns of DAC and reference settling),
+//           f+3  the comparator's decision is registered (62.5 ns for the comparator),
+//           f+3.5 CLKC falls: on the falling edge after the register edge, never on it (DR1).
+//   Edge 32 = edge 0 of the next frame: bit 0 is registered, DOUT and a one-cycle VALID go out,
+//           tracking starts again (or, with WAKE low, PD rises and the converter sleeps).
+// Wake:   WAKE through two flops, then PD falls; WAIT cycles for bias, VREFBUF and VCM; then the
+//         offset trim with ST high (both comparator inputs on VCM) and SAMP low:
+//         a 5-bit search with the half step HS on, each comparison 2 cycles (trim set at its first
+//         edge, CLKC up at the second, decision registered at the third, CLKC down half a cycle
+//         later); then three votes at the found code T and three at T+1, still with HS on: T+1 is
+//         taken when most of its votes keep it, else T-1 when most of T's votes reject T. HS then
+//         falls and the first frame starts. First VALID: 3 + WAIT + 22 + 32 cycles after WAKE.
+// Comparator convention: Q = 1 iff V(INP) - V(INN) > Vos + s*(TRIM-16) - s/2*HS, with INP on the
+//         N half's top plate and INN on the P half's, so Q = 1 keeps a trial bit (conversion) and
+//         keeps a trial trim bit (search).
+// Asleep and through WAIT, ST stays high: the top plates (2.2 pF) sit on VCM and charge with it, so
+//         that VCM is settled when the trim starts (floating, they took VCM 0.13 V down at the
+//         trim's first edge, ss_cold).
+// Reset:  RST_N low (asynchronous) puts every output at a known value: asleep, PD high, ST high.
+// CLKC and ST are each the OR of a rising-edge flop and its copy on the falling edge, so each
+// rises on a rising edge and falls on a falling edge with no glitch.
+
+module sar_ctrl #(
+    parameter int WAIT = 24              // cycles from PD low to the trim; set from the ss_cold wake run
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       wake,
+    input  logic       comp,             // comparator Q
+    output logic       pd,               // power-down, high = asleep
+    output logic       samp,             // bottom plates on VIN
+    output logic       st,               // top plates on VCM
+    output logic [9:0] dp,               // P half bottom plates: 1 = VREF, 0 = VSSA
+    output logic [9:0] dn,               // N half bottom plates, always ~dp
+    output logic       clkc,             // comparator clock, high = evaluate
+    output logic [4:0] trim,             // comparator trim, offset binary (16 = none)
+    output logic       hs,               // half-step shift of the comparator, on during the search
+    output logic [9:0] dout,             // last code
+    output logic       valid             // one cycle with each new code
+);
+    typedef enum logic [2:0] {SLEEP, WAITING, TRIM, CONV} state_t;
+
+    localparam int NSEARCH = 5;          // trim comparisons of the binary search
+    localparam int NVOTE   = 3;          // votes at T, then at T+1
+    localparam int WAITW   = $clog2(WAIT + 1);
+
+    state_t     state;
+    logic       w1, w2;                  // WAKE synchroniser
+    logic [WAITW-1:0] wcnt;
+    logic [3:0] tstep;                   // trim comparison 0..10
+    logic       tph;                     // trim phase: 0 = trial set, 1 = CLKC up
+    logic [4:0] tcode;                   // trim code found so far
+    logic [1:0] votes;                   // votes that kept the code under test
+    logic       down;                    // T lost its own votes: step down unless T+1 wins
+    logic [4:0] fc;                      // frame cycle 0..31
+    logic [9:0] code;                    // decisions of this frame
+    logic       clkc_p, clkc_n;          // CLKC from the rising and the falling edge
+    logic       st_p, st_n;              // ST from the rising and the falling edge
+
+    assign dn   = ~dp;
+    assign clkc = clkc_p | clkc_n;
+    assign st   = st_p | st_n;
+
+    // Bit under trial at frame cycle c (bits own 3 cycles each from cycle 2), and its position.
+    function automatic logic [3:0] bit_at(input logic [4:0] c);
+        return 4'(9 - (c - 2) / 3);
+    endfunction
+    function automatic logic [1:0] slot_at(input logic [4:0] c);
+        return 2'((c - 2) % 3);
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            w1 <= 1'b0;
+            w2 <= 1'b0;
+        end else begin
+            w1 <= wake;
+            w2 <= w1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state  <= SLEEP;
+            pd     <= 1'b1;
+            samp   <= 1'b0;
+            st_p   <= 1'b1;
+            dp     <= '0;
+            clkc_p <= 1'b0;
+            trim   <= 5'd16;
+            hs     <= 1'b0;
+            dout   <= '0;
+            valid  <= 1'b0;
+            wcnt   <= '0;
+            tstep  <= '0;
+            tph    <= 1'b0;
+            tcode  <= '0;
+            votes  <= '0;
+            down   <= 1'b0;
+            fc     <= '0;
+            code   <= '0;
+        end else begin
+            valid  <= 1'b0;
+            clkc_p <= 1'b0;
+            case (state)
+                SLEEP: begin
+                    pd   <= 1'b1;
+                    samp <= 1'b0;
+                    st_p <= 1'b1;
+                    dp   <= '0;
+                    trim <= 5'd16;
+                    hs   <= 1'b0;
+                    if (w2) begin
+                        state <= WAITING;
+                        pd    <= 1'b0;
+                        wcnt  <= '0;
+                    end
+                end
+                WAITING: begin
+                    st_p <= 1'b1;
+                    if (!w2) begin
+                        state <= SLEEP;
+                        pd    <= 1'b1;
+                    end else if (wcnt == WAITW'(WAIT - 1)) begin
+                        // first trial of the search: MSB of the trim code, half step on
+                        state <= TRIM;
+                        st_p  <= 1'b1;
+                        hs    <= 1'b1;
+                        tstep <= '0;
+                        tph   <= 1'b0;
+                        tcode <= '0;
+                        trim  <= 5'b10000;
+                        votes <= '0;
+                        down  <= 1'b0;
+                    end else begin
+                        wcnt <= wcnt + 1'b1;
+                    end
+                end
+                TRIM: begin
+                    st_p <= 1'b1;
+                    if (!tph) begin
+                        tph    <= 1'b1;
+                        clkc_p <= 1'b1;                       // CLKC up one cycle after the trial
+                    end else begin
+                        tph <= 1'b0;                          // decision registered here
+                        if (tstep < NSEARCH) begin
+                            // binary search: keep the trial bit when Q = 1
+                            logic [4:0] kept;
+                            kept = comp ? trim : tcode;
+                            tcode <= kept;
+                            if (tstep == NSEARCH - 1) trim <= kept;                 // votes at T
+                            else trim <= kept | (5'b01000 >> tstep);                // next trial bit
+                        end else if (tstep < NSEARCH + NVOTE) begin
+                            logic [1:0] v;
+                            v = votes + 2'(comp);
+                            if (tstep == NSEARCH + NVOTE - 1) begin
+                                down  <= (v < 2);                                   // T lost its votes
+                                votes <= '0;
+                                trim  <= (tcode == 5'd31) ? tcode : tcode + 1'b1;   // votes at T+1
+                            end else begin
+                                votes <= v;
+                            end
+                        end else begin
+                            logic [1:0] v;
+                            logic [4:0] t;
+                            v = votes + 2'(comp);
+                            votes <= v;
+                            if (tstep == NSEARCH + 2 * NVOTE - 1) begin
+                                if (v >= 2 && tcode != 5'd31) t = tcode + 1'b1;     // T+1 kept
+                                else if (down && tcode != 5'd0) t = tcode - 1'b1;   // T rejected
+                                else t = tcode;
+                                tcode <= t;
+                                trim  <= t;
+                                hs    <= 1'b0;
+                                state <= CONV;                // first frame: track from here
+                                fc    <= '0;
+                                samp  <= 1'b1;
+                                dp    <= '0;
+                                code  <= '0;
+                            end
+                        end
+                        tstep <= tstep + 1'b1;
+                    end
+                end
+                CONV: begin
+                    fc <= fc + 1'b1;
+                    if (fc == 5'd31) begin
+                        // edge 32: bit 0 registered, code out, next frame or sleep
+                        dout  <= {code[9:1], comp};
+                        valid <= 1'b1;
+                        fc    <= '0;
+                        code  <= '0;
+                        dp    <= '0;
+                        if (w2) begin
+                            samp <= 1'b1;
+                            st_p <= 1'b1;
+                        end else begin
+                            state <= SLEEP;
+                            pd    <= 1'b1;
+                            samp  <= 1'b0;
+                            st_p  <= 1'b1;
+                            trim  <= 5'd16;
+                        end
+                    end else begin
+                        st_p <= 1'b0;                         // ST: rising flop over cycle 0, st_n to 1.5
+                        if (fc == 5'd1) samp <= 1'b0;         // edge 2: SAMP falls
+                        if (fc >= 5'd1) begin
+                            // edge fc+1: a bit's first, second or third edge
+                            logic [4:0] c;
+                            logic [3:0] b;
+                            logic [1:0] s;
+                            logic [9:0] kept;
+                            c = fc + 1'b1;
+                            b = bit_at(c);
+                            s = slot_at(c);
+                            if (s == 2'd0) begin
+                                // register the previous bit (none at edge 2), then the next trial
+                                kept = code;
+                                if (c != 5'd2) kept[b + 1] = comp;
+                                code <= kept;
+                                dp   <= kept | (10'b1 << b);
+                            end
+                            if (s == 2'd2) clkc_p <= 1'b1;
+                        end
+                    end
+                end
+                default: state <= SLEEP;
+            endcase
+        end
+    end
+
+    // Falling-edge copies: CLKC and ST each stay up half a cycle past their rising-edge flop.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            clkc_n <= 1'b0;
+            st_n   <= 1'b1;
+        end else begin
+            clkc_n <= clkc_p;
+            st_n   <= st_p;
+        end
+    end
+endmodule

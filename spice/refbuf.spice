@@ -1,0 +1,21 @@
+* refbuf: the reference buffer level (hand-written SPICE)
+* bias + ota2 closed in unity gain (INP = VREFIN, OUT = INN = VREFBUF) + the VREFBUF decap.
+* Leaf cells bias and ota2 come from xschem (build/xschem/*.spice), supplied by the netlist of the run.
+*
+* Ports: VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0
+*   PD      active high, 1.8 V logic: bias and ota2 off, VREFBUF pulled low, no static current
+*   RZT1/0  static trim of ota2's nulling resistor: 00 x1.0, 01 x0.8, 10 x1.2, 11 x0.93
+.subckt refbuf VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0
+* beta-multiplier bias with its start-up; sources IB (20 uA at tt) into ota2's NMOS diode
+xbias VDDA VSSA PD ib bias
+* two-stage Miller op-amp as a unity-gain buffer: INN tied to OUT at the VREFBUF node
+xota VDDA VSSA VREFIN VREFBUF VREFBUF ib PD RZT1 RZT0 ota2
+* VREFBUF decap: two 27 x 27 um cap_mim_m3_1 (about 2 x 1.47 pF = 2.95 pF at tt, +-12 % over the
+* cap corners), top plate (capm) on VREFBUF, bottom plate (met3) on VSSA. It bounds the CDAC's charge
+* kick (DR7); with the CDAC and its switches (about 0.7 pF on VREFBUF) the node holds 3.3 to 4.0 pF
+* over the cap corners, inside the 1 to 5 pF range that the phase-margin row (buf_pm) covers.
+xcdec VREFBUF VSSA sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
+* estimated wire loads (replaced by extraction once drawn): IB between the cells, VREFBUF to the CDAC
+cw1 ib VSSA 5f
+cw2 VREFBUF VSSA 20f
+.ends refbuf
