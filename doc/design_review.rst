@@ -15,8 +15,9 @@ still give every target code.
 
 Now: the levels add 1, 2, 4, 8, 16, 32, 21 and 42 in turn (benches/levels.inc, used by dc, wake and
 power), so every low bit is kept at some level and rejected at others. The model's transistor run,
-when it is built, takes the same levels. Run: dc at tt, all eight levels, controller in the loop:
-errors 0, 0, 1, 1, 1, 1, 1, 1 LSB. Status: fixed.
+when it is built, takes the same levels. Run: dc at every corner, all eight levels, controller in the
+loop (signoff run in CI, 2026-12-25): at tt codes 65, 194, 324, 456, 593, 736, 853, 1002, errors 0
+except 1 LSB at level 5; ss_cold the same; ff_hot 1 LSB at level 8 (1001) and 0 at the other seven. Status: fixed.
 
 R2.2  No whole-circuit run gives the trim an offset to remove
 --------------------------------------------------------------
@@ -36,8 +37,8 @@ still spans a full step.
 Now: the comparator has an HS input (a half-step slice of the input pair) that sar_ctrl drives high
 during the trim search and its votes only, and low in every conversion. The trim bench runs the same
 controller through d_cosim, so its residual is taken with HS low, as in the converter. Runs: comp
-bench at ss_cold, HS shifts the threshold by 0.90 mV against a 1.42 mV step; trim bench at each corner
-(figures in the review table). Status: fixed.
+bench at ss_cold, HS shifts the threshold by 0.90 mV against a 1.42 mV step; trim bench at tt, 30
+fixed-seed mismatch samples (figures in the review table; ss_cold and ff_hot not run). Status: fixed.
 
 R2.4  The buffer benches left out the bias
 ------------------------------------------

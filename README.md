@@ -21,8 +21,8 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 
 ## Results
 
-Figures from `signoff run signoff/gyrosar.toml` (the whole sign-off, 2026-12-25, report in
-build/signoff/gyrosar/report.json), on the schematic: xschem netlists of the leaf cells with estimated
+Figures from `signoff run signoff/gyrosar.toml` as CI ran it on a clean clone (`.ci/run`, 2026-12-25;
+report in build/signoff/gyrosar/report.json), on the schematic: xschem netlists of the leaf cells with estimated
 wire loads, no extracted layout. Worst over the corners and points each row runs at, unless a corner
 is named. Source is the schematic of the cells named; "whole" is spice/gyrosar.spice with every cell.
 
@@ -34,7 +34,7 @@ is named. Source is the schematic of the cells named; "whole" is spice/gyrosar.s
 | comp_offset_raw | stretch, sigma | 2.61 mV | tt, 30 samples | comp | signoff run, bench trim |
 | wake | <= 6.0 us | 5.059 us | every corner | whole | signoff run, bench wake |
 | dc_codes_typ | <= 2 LSB | 1 LSB (level 5; 0 at the other seven) | tt, eight levels | whole | signoff run, bench dc |
-| dc_codes | <= 2 LSB | DC_CODES_FIG | every corner, eight levels | whole | signoff run, bench dc |
+| dc_codes | <= 2 LSB | 1 LSB (tt and ss_cold level 5: 593 for 592; ff_hot level 8: 1001 for 1002; 0 at the other 21) | every corner, eight levels | whole | signoff run, bench dc |
 | power | <= 400 uW | 205.0 uW | tt | whole | signoff run, bench power |
 | pd_current | <= 1.0 uA | 0.443 uA | ff_hot at 85 C, 1.9 V | whole | signoff run, bench pd |
 | enob, enob_stretch | >= 8.8 bit, 9.3 stretch | not measured: the model is not built yet | - | - | pending |
