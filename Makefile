@@ -33,8 +33,9 @@ comp-bench: netlists
 bpsw-bench: netlists
 	signoff sim signoff/gyrosar.toml bpsw --corner ss_cold
 
-# DR6 design run: the wake bench at ss_cold on a copy whose controller has WAIT cut to 4 cycles;
-# it must print a later wake_us than the product (or no figure), as the first codes are wrong
+# DR6 design run: the wake bench at ss_cold on a copy whose controller has WAIT cut to 4 cycles.
+# It is meant to print a later wake_us than the product (or no figure) when the cut leaves the first
+# codes wrong; with a matched comparator it printed 3.809 us, every code right (listed miss dr6_wait_cut)
 dr6-wait4: netlists rtl
 	rm -rf $(BUILD)/dr6 && mkdir -p $(BUILD)/dr6/build
 	cp -r signoff benches spice $(BUILD)/dr6/

@@ -17,7 +17,8 @@ Now: the levels add 1, 2, 4, 8, 16, 32, 21 and 42 in turn (benches/levels.inc, u
 power), so every low bit is kept at some level and rejected at others. The model's transistor run,
 when it is built, takes the same levels. Run: dc at every corner, all eight levels, controller in the
 loop (signoff run in CI, 2026-12-25): at tt codes 65, 194, 324, 456, 593, 736, 853, 1002, errors 0
-except 1 LSB at level 5; ss_cold the same; ff_hot 1 LSB at level 8 (1001) and 0 at the other seven. Status: fixed.
+except 1 LSB at level 5; ss_cold the same; ff_hot 1 LSB at level 8 (1001) and 0 at the other seven.
+Status: fixed.
 
 R2.2  No whole-circuit run gives the trim an offset to remove
 --------------------------------------------------------------

@@ -21,9 +21,9 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 
 ## Results
 
-Figures from `signoff run signoff/gyrosar.toml` as CI ran it on a clean clone (`.ci/run`, 2026-12-25;
-report in build/signoff/gyrosar/report.json), on the schematic: xschem netlists of the leaf cells with estimated
-wire loads, no extracted layout. Worst over the corners and points each row runs at, unless a corner
+Figures from `signoff run signoff/gyrosar.toml` as CI ran it on a clean clone (`.ci/run` on commit
+d9f3d68, 2026-12-25; report in build/signoff/gyrosar/report.json), on the schematic: xschem netlists of
+the leaf cells with estimated wire loads, no extracted layout. Worst over the corners and points each row runs at, unless a corner
 is named. Source is the schematic of the cells named; "whole" is spice/gyrosar.spice with every cell.
 
 | row | limit | figure | corner | source | run |
@@ -53,7 +53,8 @@ is named. Source is the schematic of the cells named; "whole" is spice/gyrosar.s
 ## Two commands
 
     make          netlists the leaf cells, builds the controller for d_cosim, then converts the eight
-                  DC levels at tt on transistors and prints their codes (about 2 minutes a level)
+                  DC levels at tt on transistors and prints their codes (a 5.5 us transient a level;
+                  207-262 s each with eight runs side by side in CI's signoff run on d9f3d68)
     make test     the tests of the project's measurement scripts, the build, `signoff run` on each
                   configuration in signoff/, the pending list (.ci/run calls this)
 
@@ -80,6 +81,6 @@ not a sign-off. Not built yet: the real-number model (enob, enob_stretch, model_
 refsettle bench of DR7), the controller's self-checking bench and reset test (logic_bench,
 logic_reset), its flow (flow_*), the drawn core, the datasheet, and three of the four planted faults.
 Open on what is built: comp_offset is drawn at tt only; whole-circuit runs with a mismatched
-comparator (so that the trim has an offset to remove) have not been run; a whole-circuit run takes
-4-5 minutes beside seven others, over the 2 minutes aimed at. signoff/pending lists each, and CI
+comparator (so that the trim has an offset to remove) have not been run; a whole-circuit dc run takes
+3.5-4.5 minutes beside seven others (CI on d9f3d68), over the 2 minutes aimed at. signoff/pending lists each, and CI
 prints it whole.

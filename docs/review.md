@@ -17,4 +17,4 @@ through `signoff sim` or `signoff run`, at the corner named; none is from an ext
 | DR5 | the StrongARM's four-high stack too slow at ss_cold with regular PMOS | input pair and cross-coupled PMOS pfet_01v8_lvt (pair 81/0.5, M3/M4 4/0.35) | comp bench (`make comp-bench`), ss_cold | decide_ns 4.17 at +-0.23 mV against 30 ns | met |
 | DR6 | a wake bench that times the controller's counter passes a wrong first code | wake_us from WAKE to the first VALID from which every code is within 2 LSB, two wakes a run (from sleep; after WAKE drops mid-frame and 2 us asleep); WAIT = 24 set from the ss_cold wake run | wake bench at each corner (signoff run); design run `make dr6-wait4` (WAIT cut to 4, ss_cold) | wake_us 5.059 (tt), 5.059 (ss_cold), 5.059 (ff_hot), 3 codes seen each, at most 6.0; WAIT 4 (`make dr6-wait4`, ss_cold, 2026-12-25): wake_us 3.809, 4 codes seen, every code right: with a matched comparator the trim still lands when it starts ~0.44 us after WAKE, so this run did not print a later wake_us. The bench's handling of a wrong first code is tested on written waveforms (tests/test_codes.py: a wrong first code costs a frame; never right; right then wrong) | wake met; the design run with WAIT cut is a listed miss (its trim needs an offset to remove: whole_circuit_mismatch, pending) |
 | DR7 | a CDAC step dips a VREFBUF node of ~1 pF too far to settle in 125 ns | fixed MIM decap on VREFBUF: 2 x cap_mim_m3_1 27 x 27 um, ~2.95 pF (spice/refbuf.spice); buf_pm still swept 1-5 pF | refsettle bench (VREFBUF error at 125 ns at the worst steps, each corner; the node's capacitance range from the netlist) | not built yet: the refsettle bench comes with the model (pending: model). dc codes at every corner are the only whole-circuit evidence so far | pending |
-| DR8 | whole-circuit runs too slow for CI's budget | 5.5 us dc run with KLU; CI prints each whole-circuit run's wall time (tests/run.py) | signoff run in CI on a clean clone (2026-12-25), 8 cores, eight runs side by side: dc 194-283 s each (5.5 us), wake 555-593 s (14.6 us), power 361 s (7.4 us), pd 135-145 s (4 us); a dc run at tt alone took 2.5 min. Over the 2 min aimed at for 4.7 us | open (pending: run_time) |
+| DR8 | whole-circuit runs too slow for CI's budget | 5.5 us dc run with KLU; CI prints each whole-circuit run's wall time (tests/run.py) | signoff run in CI on a clean clone (commit d9f3d68, 2026-12-25), 8 cores, eight runs side by side: dc 207-262 s each (5.5 us), wake 587-620 s (14.6 us), power 332 s (7.4 us), pd 141-149 s (4 us); dc at tt, level 5, with one other run beside it (`signoff sim`, 2026-12-25): 180 s with KLU, 307 s without. Over the 2 min aimed at for 4.7 us | open (pending: run_time) |
