@@ -1,23 +1,4 @@
-* bpsw design bench: one bottom-plate switch loaded by a 16 Cu plate (the largest, B9 / B4).
-* signoff supplies the models, the corner, .param vdd and vref, and the cells' netlists.
-* Prints:
-*   ron_max_kohm     worst TG on-resistance over VIN 0 to 1.2 V (SAMP high), across the cell's pins
-*   vin_at_max_v     VIN where that worst lies
-*   c_plate_ff       the 16 Cu MIM at this corner (kit model value)
-*   rc_ns            ron_max * c_plate; budget 11.7 ns at ss_cold (8.3 tau in the 94 ns track)
-*   ron_vref_kohm    M45 (plate to VREF, D = 1), plate settled at VREF
-*   ron_vssa_kohm    M46 (plate to VSSA, D = 0), plate settled at VSSA
-*   t_vref_ns        SAMP falls and D rises on one edge: plate from VIN to within 0.5 mV of VREF
-*   t_vssa_ns        D falls: plate from VREF to within 0.5 mV of VSSA
-*   t_track_ns       SAMP rises: plate from VREF to within 0.5 mV of the VIN source (500 ohm included)
-*   bbm_*_ns         break-before-make gaps between 50 % crossings of the switch gates (> 0 = gap)
-*   q_short_fc       charge drawn from VREF while the plate goes VREF -> VSSA or VREF -> VIN
-*                    (no path from VREF to VSSA or VIN: a few fC of gate coupling, against 770 fC of plate)
-*   q_plate_fc       charge drawn from VREF while the plate goes VSSA -> VREF (C_plate * VREF)
-*   idle_na          worst mean VDDA current over the four static (SAMP, D) states (transient)
-* Sources: VIN through 500 ohm, SAMP and D through 50 ohm with 1 ns edges, VREFBUF as {vref}
-* behind 100 ohm (an estimate of the buffer's output impedance with its decap), supply {vdd}.
-* The plate's top (c0) sits on a stiff 0.6 V VCM node, the heaviest load the switch can see.
+* bpsw: one bottom-plate switch
 
 .param vin_tr = 0.2
 .csparam vdd_cs = {vdd}
@@ -39,7 +20,55 @@ rd ds d 50
 * DC test current for the on-resistances (a measuring instrument, +-1 uA)
 itest 0 bp dc 0
 
-x1 vdda 0 vinp vrefp bp samp d bpsw
+xph vdda 0 samp tn tp en enb bpph
+* the other 23 cells that bpph drives in the converter, D low, each on a 100 fF plate
+x2 vdda 0 vinp vrefp bpx2 0 tn tp en enb bpsw
+cx2 bpx2 0 100f
+x3 vdda 0 vinp vrefp bpx3 0 tn tp en enb bpsw
+cx3 bpx3 0 100f
+x4 vdda 0 vinp vrefp bpx4 0 tn tp en enb bpsw
+cx4 bpx4 0 100f
+x5 vdda 0 vinp vrefp bpx5 0 tn tp en enb bpsw
+cx5 bpx5 0 100f
+x6 vdda 0 vinp vrefp bpx6 0 tn tp en enb bpsw
+cx6 bpx6 0 100f
+x7 vdda 0 vinp vrefp bpx7 0 tn tp en enb bpsw
+cx7 bpx7 0 100f
+x8 vdda 0 vinp vrefp bpx8 0 tn tp en enb bpsw
+cx8 bpx8 0 100f
+x9 vdda 0 vinp vrefp bpx9 0 tn tp en enb bpsw
+cx9 bpx9 0 100f
+x10 vdda 0 vinp vrefp bpx10 0 tn tp en enb bpsw
+cx10 bpx10 0 100f
+x11 vdda 0 vinp vrefp bpx11 0 tn tp en enb bpsw
+cx11 bpx11 0 100f
+x12 vdda 0 vinp vrefp bpx12 0 tn tp en enb bpsw
+cx12 bpx12 0 100f
+x13 vdda 0 vinp vrefp bpx13 0 tn tp en enb bpsw
+cx13 bpx13 0 100f
+x14 vdda 0 vinp vrefp bpx14 0 tn tp en enb bpsw
+cx14 bpx14 0 100f
+x15 vdda 0 vinp vrefp bpx15 0 tn tp en enb bpsw
+cx15 bpx15 0 100f
+x16 vdda 0 vinp vrefp bpx16 0 tn tp en enb bpsw
+cx16 bpx16 0 100f
+x17 vdda 0 vinp vrefp bpx17 0 tn tp en enb bpsw
+cx17 bpx17 0 100f
+x18 vdda 0 vinp vrefp bpx18 0 tn tp en enb bpsw
+cx18 bpx18 0 100f
+x19 vdda 0 vinp vrefp bpx19 0 tn tp en enb bpsw
+cx19 bpx19 0 100f
+x20 vdda 0 vinp vrefp bpx20 0 tn tp en enb bpsw
+cx20 bpx20 0 100f
+x21 vdda 0 vinp vrefp bpx21 0 tn tp en enb bpsw
+cx21 bpx21 0 100f
+x22 vdda 0 vinp vrefp bpx22 0 tn tp en enb bpsw
+cx22 bpx22 0 100f
+x23 vdda 0 vinp vrefp bpx23 0 tn tp en enb bpsw
+cx23 bpx23 0 100f
+x24 vdda 0 vinp vrefp bpx24 0 tn tp en enb bpsw
+cx24 bpx24 0 100f
+x1 vdda 0 vinp vrefp bp d tn tp en enb bpsw
 * the 16 Cu plate: bottom (c1, met3) on BP, top (c0, capm) on VCM
 xcp vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=16 m=16
 
@@ -113,7 +142,7 @@ echo "ron_vssa_kohm = $&ron_vssa_kohm"
 alter itest dc = 0
 alter vsamp dc = 0
 alter vd dc = 0
-save v(bp) v(vinp) v(vrefp) i(vdd) i(vrefs) v(x1.tn) v(x1.tp) v(x1.pg) v(x1.ng)
+save v(bp) v(vinp) v(vrefp) i(vdd) i(vrefs) v(tn) v(tp) v(x1.pg) v(x1.ng)
 tran 0.01n 6400n 0 0.1n
 let half = vdd_cs / 2
 let eref = abs(v(bp) - v(vrefp))
@@ -131,7 +160,7 @@ echo "t_vssa_ns = $&t_vssa_ns"
 echo "t_track_ns = $&t_track_ns"
 * break-before-make, 50 % crossings of the real gate nets
 * SAMP falls (D rises): TG off (tp up) before M45 on (pg down)
-meas tran s1 when v(x1.tp)=$&half rise=1 from=10n to=60n
+meas tran s1 when v(tp)=$&half rise=1 from=10n to=60n
 meas tran s2 when v(x1.pg)=$&half fall=1 from=10n to=60n
 * D falls: M45 off (pg up) before M46 on (ng up)
 meas tran s3 when v(x1.pg)=$&half rise=1 from=135n to=185n
@@ -141,7 +170,7 @@ meas tran s5 when v(x1.ng)=$&half fall=1 from=260n to=310n
 meas tran s6 when v(x1.pg)=$&half fall=1 from=260n to=310n
 * SAMP rises (D falls): M45 off (pg up) before the TG on (tn up)
 meas tran s7 when v(x1.pg)=$&half rise=1 from=385n to=435n
-meas tran s8 when v(x1.tn)=$&half rise=1 from=385n to=435n
+meas tran s8 when v(tn)=$&half rise=1 from=385n to=435n
 let bbm_sampfall_ns = (s2 - s1) * 1e9
 let bbm_dfall_ns = (s4 - s3) * 1e9
 let bbm_drise_ns = (s6 - s5) * 1e9

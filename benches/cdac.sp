@@ -1,29 +1,4 @@
-* cdac design bench: both halves of the split array as in the converter, each with its 11 bpsw
-* and its topsw, on one VCM from the vcm cell (VREFBUF / 2, 60 k Thevenin, 3.6 pF decap).
-* signoff supplies the models, the corner, .param vdd and vref, and the cells' netlists.
-* Frame A, tracking: the previous frame ended on the code of (0.6, 0.6); the inputs are now
-*   VINP = 0.9 V, VINN = 0.3 V (a 0.3 V step per side, near the largest a 61 kHz full-scale tone
-*   makes between samples; 0.9 V is where the lvt TG is weakest at ss_cold). Track from edge 0,
-*   ST falls after 94 ns: prints the top-plate and bottom-plate errors at that instant.
-* Frame B, weights: VINP = 0 V (VINN = 1.2 V) is sampled, ST falls (the top switch's charge injection
-*   is printed), SAMP falls with every P plate on VSSA, then each P-side plate alone goes to VREF for
-*   125 ns (B9 .. B0, then BD). Its top-plate step against the MSB's gives its weight in LSB
-*   (MSB = 512 LSB).
-* Prints:
-*   ron_top_kohm     topsw on-resistance, TOP at VCM, ST high
-*   trk_top_mv       worst |TOP - VCM| of the two halves when ST falls (frame A)
-*   trk_plate_mv     worst |plate - its VIN pin| over the 22 plates when ST falls (frame A)
-*   inj_mv           TOP_P step when ST falls (frame B, VINP = 0 V): the top switch's charge
-*   step_msb_v       TOP step of the MSB plate (ideal VREF/2 with no top-plate load)
-*   atten_pct        1 - step_msb_v / (VREF/2): the load on TOP (wires, switch, comparator)
-*   w8_lsb .. w0_lsb, wd_lsb   plate weights against the MSB (ideal 256 .. 1, 1)
-*   err_max_lsb      worst |w_k - 2^k| over B8 .. B0 and BD
-*   dnl_b5_lsb       w5 - (w4 + .. + w0) - 1: the code step at each 32-code boundary, less 1 LSB
-*   dnl_b9_lsb       w9 - (w8 + .. + w0) - 1: the same at mid-scale
-*   lsbside_pct      (w4 + .. + w0 + wd) / 32 - 1: the LSB side's weight error (L's parasitic)
-* Sources: inputs through 500 ohm, logic through 50 ohm with 1 ns edges, VREFBUF as {vref} behind
-* 100 ohm (estimate), supply {vdd}. Each TOP also carries 10 fF standing for the comparator's
-* input (an estimate, until comp is characterised).
+* cdac: both halves with their switches
 
 .csparam vref_cs = {vref}
 .csparam vdd_cs = {vdd}
@@ -39,10 +14,9 @@ rinp vinps vinp 500
 vinns vinns 0 pwl(0 0.6 30n 0.6 31n 0.3 250n 0.3 251n 1.2)
 rinn vinns vinn 500
 
-* Frame 0 (the operating point): both halves track 0.6 V, TOP on VCM; .ic puts each L node where
-* it sits after its first hold in the converter (its level tracks the plates, from a lowest level
-* near 0 V). ST falls at 10 ns; SAMP falls at 20 ns with the previous code (P 1000000000,
-* BD_P on VSSA; N the complement, BD_N on VREF), which leaves both TOPs at VCM.
+* Frame 0 (the operating point): both halves track 0.6 V, TOP on VCM, L on VSSA. ST falls at
+* 10 ns; SAMP falls at 20 ns with the previous code (P 1000000000, BD_P on VSSA; N the complement,
+* BD_N on VREF), which leaves both TOPs at VCM.
 * The inputs step to 0.9 / 0.3 V at 30 ns. Frame A: edge 0 at 60 ns, ST falls at 154 ns, SAMP at
 * 185 ns. Frame B: inputs to 0 / 1.2 V at 250 ns, edge 0 at 300 ns, ST falls at 394 ns, SAMP at 425 ns.
 * Every input step keeps the common mode at 0.6 V, as a differential input does, so the two halves'
@@ -92,43 +66,18 @@ rdn3 dnxs dn3 50
 rdn2 dnxs dn2 50
 rdn1 dnxs dn1 50
 rdn0 dnxs dn0 50
-rdnd dnxs dnd 50
 
 * DC test current into TOP_P for the top switch's on-resistance (a measuring instrument)
 itest 0 topp dc 0
 
-* P half
-xcp topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd cdac
-xsp9 vdda 0 vinp vref bp9 samp dp9 bpsw
-xsp8 vdda 0 vinp vref bp8 samp dp8 bpsw
-xsp7 vdda 0 vinp vref bp7 samp dp7 bpsw
-xsp6 vdda 0 vinp vref bp6 samp dp6 bpsw
-xsp5 vdda 0 vinp vref bp5 samp dp5 bpsw
-xsp4 vdda 0 vinp vref bp4 samp dp4 bpsw
-xsp3 vdda 0 vinp vref bp3 samp dp3 bpsw
-xsp2 vdda 0 vinp vref bp2 samp dp2 bpsw
-xsp1 vdda 0 vinp vref bp1 samp dp1 bpsw
-xsp0 vdda 0 vinp vref bp0 samp dp0 bpsw
-xspd vdda 0 vinp vref bpd samp dpd bpsw
-xtp topp vcm st 0 vdda topsw
+* both halves as in the converter (spice/dac2.spice), PD low
+xd vdda 0 vinp vinn vref vcm pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpd
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 topp topn lp ln dac2
+* comparator inputs (estimate)
 ccompp topp 0 10f
-* N half
-xcn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd cdac
-xsn9 vdda 0 vinn vref bn9 samp dn9 bpsw
-xsn8 vdda 0 vinn vref bn8 samp dn8 bpsw
-xsn7 vdda 0 vinn vref bn7 samp dn7 bpsw
-xsn6 vdda 0 vinn vref bn6 samp dn6 bpsw
-xsn5 vdda 0 vinn vref bn5 samp dn5 bpsw
-xsn4 vdda 0 vinn vref bn4 samp dn4 bpsw
-xsn3 vdda 0 vinn vref bn3 samp dn3 bpsw
-xsn2 vdda 0 vinn vref bn2 samp dn2 bpsw
-xsn1 vdda 0 vinn vref bn1 samp dn1 bpsw
-xsn0 vdda 0 vinn vref bn0 samp dn0 bpsw
-xsnd vdda 0 vinn vref bnd samp dnd bpsw
-xtn topn vcm st 0 vdda topsw
 ccompn topn 0 10f
 
-.ic v(xcp.l)=0.6 v(xcn.l)=0.6
+.include $ROOT/spice/dac2.spice
 
 .option reltol=1e-4 method=gear
 
@@ -149,9 +98,9 @@ alter itest dc = 0
 alter vst dc = 0
 alter vsamp dc = 0
 
-save v(topp) v(topn) v(vcm) v(vref) v(vinp) v(vinn)
-+ v(bp9) v(bp8) v(bp7) v(bp6) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bp0) v(bpd)
-+ v(bn9) v(bn8) v(bn7) v(bn6) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bn0) v(bnd)
+save v(topp) v(topn) v(vcm) v(vref) v(vinp) v(vinn) v(lp) v(ln) v(xd.bps) v(xd.bns)
++ v(xd.bp9) v(xd.bp8) v(xd.bp7) v(xd.bp6) v(xd.bp5) v(xd.bp4) v(xd.bp3) v(xd.bp2) v(xd.bp1) v(xd.bp0) v(xd.bpd)
++ v(xd.bn9) v(xd.bn8) v(xd.bn7) v(xd.bn6) v(xd.bn5) v(xd.bn4) v(xd.bn3) v(xd.bn2) v(xd.bn1) v(xd.bn0) v(xd.bnd)
 tran 0.05n 3300n 0 0.5n
 
 * ---- frame A: errors when ST falls (its 50 % point is at 154.5 ns; read at 154 ns)
@@ -164,28 +113,30 @@ if abs(tna - vca) > trk_top_mv
 end
 let trk_top_mv = trk_top_mv * 1e3
 echo "trk_top_mv = $&trk_top_mv"
-let ep = abs(v(bp9) - v(vinp))
-let ep = ep + (abs(v(bp8) - v(vinp)) - ep) * (abs(v(bp8) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp7) - v(vinp)) - ep) * (abs(v(bp7) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp6) - v(vinp)) - ep) * (abs(v(bp6) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp5) - v(vinp)) - ep) * (abs(v(bp5) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp4) - v(vinp)) - ep) * (abs(v(bp4) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp3) - v(vinp)) - ep) * (abs(v(bp3) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp2) - v(vinp)) - ep) * (abs(v(bp2) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp1) - v(vinp)) - ep) * (abs(v(bp1) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bp0) - v(vinp)) - ep) * (abs(v(bp0) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bpd) - v(vinp)) - ep) * (abs(v(bpd) - v(vinp)) gt ep)
-let ep = ep + (abs(v(bn9) - v(vinn)) - ep) * (abs(v(bn9) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn8) - v(vinn)) - ep) * (abs(v(bn8) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn7) - v(vinn)) - ep) * (abs(v(bn7) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn6) - v(vinn)) - ep) * (abs(v(bn6) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn5) - v(vinn)) - ep) * (abs(v(bn5) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn4) - v(vinn)) - ep) * (abs(v(bn4) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn3) - v(vinn)) - ep) * (abs(v(bn3) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn2) - v(vinn)) - ep) * (abs(v(bn2) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn1) - v(vinn)) - ep) * (abs(v(bn1) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bn0) - v(vinn)) - ep) * (abs(v(bn0) - v(vinn)) gt ep)
-let ep = ep + (abs(v(bnd) - v(vinn)) - ep) * (abs(v(bnd) - v(vinn)) gt ep)
+let ep = abs(v(xd.bp9) - v(vinp))
+let ep = ep + (abs(v(xd.bp8) - v(vinp)) - ep) * (abs(v(xd.bp8) - v(vinp)) gt ep)
+let ep = ep + (abs(v(xd.bp7) - v(vinp)) - ep) * (abs(v(xd.bp7) - v(vinp)) gt ep)
+let ep = ep + (abs(v(xd.bp6) - v(vinp)) - ep) * (abs(v(xd.bp6) - v(vinp)) gt ep)
+let ep = ep + (abs(v(xd.bp5) - v(vinp)) - ep) * (abs(v(xd.bp5) - v(vinp)) gt ep)
+let ep = ep + (abs(v(xd.bp4)) - ep) * (abs(v(xd.bp4)) gt ep)
+let ep = ep + (abs(v(xd.bp3)) - ep) * (abs(v(xd.bp3)) gt ep)
+let ep = ep + (abs(v(xd.bp2)) - ep) * (abs(v(xd.bp2)) gt ep)
+let ep = ep + (abs(v(xd.bp1)) - ep) * (abs(v(xd.bp1)) gt ep)
+let ep = ep + (abs(v(xd.bp0)) - ep) * (abs(v(xd.bp0)) gt ep)
+let ep = ep + (abs(v(xd.bpd)) - ep) * (abs(v(xd.bpd)) gt ep)
+let ep = ep + (abs(v(xd.bps) - v(vinp)) - ep) * (abs(v(xd.bps) - v(vinp)) gt ep)
+let ep = ep + (abs(v(xd.bn9) - v(vinn)) - ep) * (abs(v(xd.bn9) - v(vinn)) gt ep)
+let ep = ep + (abs(v(xd.bn8) - v(vinn)) - ep) * (abs(v(xd.bn8) - v(vinn)) gt ep)
+let ep = ep + (abs(v(xd.bn7) - v(vinn)) - ep) * (abs(v(xd.bn7) - v(vinn)) gt ep)
+let ep = ep + (abs(v(xd.bn6) - v(vinn)) - ep) * (abs(v(xd.bn6) - v(vinn)) gt ep)
+let ep = ep + (abs(v(xd.bn5) - v(vinn)) - ep) * (abs(v(xd.bn5) - v(vinn)) gt ep)
+let ep = ep + (abs(v(xd.bn4)) - ep) * (abs(v(xd.bn4)) gt ep)
+let ep = ep + (abs(v(xd.bn3)) - ep) * (abs(v(xd.bn3)) gt ep)
+let ep = ep + (abs(v(xd.bn2)) - ep) * (abs(v(xd.bn2)) gt ep)
+let ep = ep + (abs(v(xd.bn1)) - ep) * (abs(v(xd.bn1)) gt ep)
+let ep = ep + (abs(v(xd.bn0)) - ep) * (abs(v(xd.bn0)) gt ep)
+let ep = ep + (abs(v(xd.bnd)) - ep) * (abs(v(xd.bnd)) gt ep)
+let ep = ep + (abs(v(xd.bns) - v(vinn)) - ep) * (abs(v(xd.bns) - v(vinn)) gt ep)
 meas tran epa find ep at=154n
 let trk_plate_mv = epa * 1e3
 echo "trk_plate_mv = $&trk_plate_mv"
@@ -223,7 +174,7 @@ meas tran vr9 find v(vref) at=670n
 let s9 = b9 - a9
 let step_msb_v = s9
 echo "step_msb_v = $&step_msb_v"
-let atten_pct = (1 - s9 / (vr9 / 2)) * 100
+let atten_pct = (1 - s9 / (vr9 * 16 / 33)) * 100
 echo "atten_pct = $&atten_pct"
 let w8_lsb = 512 * (b8 - a8) / s9
 let w7_lsb = 512 * (b7 - a7) / s9
@@ -290,5 +241,21 @@ let dnl_b9_lsb = 512 - (w8_lsb + w7_lsb + w6_lsb + w5_lsb + lo5) - 1
 echo "dnl_b9_lsb = $&dnl_b9_lsb"
 let lsbside_pct = ((lo5 + wd_lsb) / 32 - 1) * 100
 echo "lsbside_pct = $&lsbside_pct"
+
+* ---- node L over both frames
+meas tran lpmin min v(lp)
+meas tran lnmin min v(ln)
+meas tran lpmax max v(lp)
+meas tran lnmax max v(ln)
+let l_min_v = lpmin
+if lnmin < l_min_v
+  let l_min_v = lnmin
+end
+let l_max_v = lpmax
+if lnmax > l_max_v
+  let l_max_v = lnmax
+end
+echo "l_min_v = $&l_min_v"
+echo "l_max_v = $&l_max_v"
 .endc
 .end

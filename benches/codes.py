@@ -1,20 +1,9 @@
 #!/usr/bin/env python3
-"""Codes of the whole-converter benches, read from their waveforms (post script of dc and wake).
-
-    python3 benches/codes.py dc   [DIR]    code and err_lsb of the first code
-    python3 benches/codes.py wake [DIR]    wake_us: the worse wake, WAKE rise to the first VALID
-                                           from which every code is within TOL_LSB of the target
-
-DIR defaults to $SIGNOFF_DIR. The deck leaves there:
-    codes.dat   ngspice wrdata with wr_singlescale and wr_vecnames: time, v(wake), v(valid),
-                v(dout9) .. v(dout0)
-    target.txt  the target code (the centre of which the input sits at)
-The logic threshold is half the highest WAKE level seen (WAKE is driven from the supply).
-A code is read at the middle of its VALID pulse. Any missing or garbled input, a run with no VALID,
-or (wake) a wake with no run of correct codes prints no figure and exits with status 1.
-"""
+"""Codes of the whole-converter benches, read from their waveforms."""
 import os
 import sys
+
+import wrdata
 
 TOL_LSB = 2          # the dc and wake rows' tolerance on a code
 BITS = 10
@@ -24,33 +13,14 @@ class CodesError(Exception):
     pass
 
 
+def read_table(path, want):
+    """Columns of a wrdata file whose header must be want."""
+    return wrdata.read(path, want, CodesError)
+
+
 def read_wrdata(path):
-    """Columns of a wrdata file with a header line of vector names, as a dict of lists."""
-    try:
-        with open(path) as f:
-            lines = [line.split() for line in f if line.strip()]
-    except OSError as e:
-        raise CodesError(f"{path}: {e.strerror}")
-    if len(lines) < 3:
-        raise CodesError(f"{path}: fewer than two data rows")
-    names = [n.lower() for n in lines[0]]
-    want = ["time", "v(wake)", "v(valid)"] + [f"v(dout{i})" for i in range(BITS - 1, -1, -1)]
-    if names != want:
-        raise CodesError(f"{path}: columns {names}, expected {want}")
-    cols = {n: [] for n in names}
-    for k, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise CodesError(f"{path}:{k}: {len(row)} fields, expected {len(names)}")
-        try:
-            values = [float(x) for x in row]
-        except ValueError:
-            raise CodesError(f"{path}:{k}: not a number")
-        for n, v in zip(names, values):
-            cols[n].append(v)
-    t = cols["time"]
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise CodesError(f"{path}: time does not increase")
-    return cols
+    """codes.dat: time, WAKE, VALID, DOUT9..DOUT0."""
+    return read_table(path, ["time", "v(wake)", "v(valid)"] + [f"v(dout{i})" for i in range(BITS - 1, -1, -1)])
 
 
 def crossings(t, v, level, rising):
@@ -65,18 +35,7 @@ def crossings(t, v, level, rising):
 
 def value_at(t, v, x):
     """v at time x, by linear interpolation."""
-    if not t[0] <= x <= t[-1]:
-        raise CodesError(f"no sample at t = {x:.4g} s")
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
-    if t[hi] == t[lo]:
-        return v[lo]
-    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+    return wrdata.value_at(t, v, x, CodesError)
 
 
 def codes(cols):
@@ -133,6 +92,35 @@ def wake_time(cols, found, target, tol=TOL_LSB):
     return worst
 
 
+NODES = ["time", "v(xdut.xa.lp)", "v(xdut.xa.ln)"] + [f"v(xdut.trim{i})" for i in range(4, -1, -1)] + \
+    ["v(xdut.xa.vrefbuf)", "v(vrefin)"]
+
+
+def read_nodes(path):
+    """nodes.dat: time, both halves' node L, TRIM4..TRIM0, VREFBUF and VREFIN."""
+    return read_table(path, NODES)
+
+
+def trim_code(nodes, when, level):
+    """The trim code on TRIM4..TRIM0 at time when."""
+    code = 0
+    for i in range(4, -1, -1):
+        code = 2 * code + (value_at(nodes["time"], nodes[f"v(xdut.trim{i})"], when) > level)
+    return code
+
+
+def vref_error(nodes, when):
+    """VREFBUF - VREFIN at time when: the buffer's offset, which sets the converter's gain."""
+    t = nodes["time"]
+    return value_at(t, nodes["v(xdut.xa.vrefbuf)"], when) - value_at(t, nodes["v(vrefin)"], when)
+
+
+def l_range(nodes):
+    """Lowest and highest voltage of either half's node L over the run."""
+    both = nodes["v(xdut.xa.lp)"] + nodes["v(xdut.xa.ln)"]
+    return min(both), max(both)
+
+
 def read_target(folder):
     path = os.path.join(folder, "target.txt")
     try:
@@ -151,9 +139,14 @@ def read_target(folder):
     return int(value)
 
 
+USAGE = """usage: codes.py dc|wake [DIR]    (DIR defaults to $SIGNOFF_DIR)
+  dc    code, err_lsb, trim_code and node L's range of the first code (codes.dat, nodes.dat)
+  wake  codes_seen, wake_us (codes.dat)"""
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("dc", "wake"):
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
@@ -165,8 +158,15 @@ def main(argv):
         found = codes(cols)
         if argv[1] == "dc":
             code, err = dc_error(found, target)
+            nodes = read_nodes(os.path.join(folder, "nodes.dat"))
+            level = max(cols["v(wake)"]) / 2
+            lo, hi = l_range(nodes)
             print(f"code = {code}")
             print(f"err_lsb = {err}")
+            print(f"trim_code = {trim_code(nodes, found[0][0], level)}")
+            print(f"l_min_v = {lo:.3f}")
+            print(f"l_max_v = {hi:.3f}")
+            print(f"vref_err_mv = {vref_error(nodes, found[0][0]) * 1e3:.3f}")
         else:
             wake = wake_time(cols, found, target)
             print(f"codes_seen = {len(found)}")

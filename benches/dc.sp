@@ -1,6 +1,4 @@
-* dc: the whole converter on transistors, controller in the loop, at one DC level
-* Reset, wake at 150 ns, WAIT, offset trim, one frame: the first code against the level's code.
-* Prints code and err_lsb (benches/codes.py reads the DOUT and VALID waveforms).
+* dc: first code after a wake at one DC level
 .param level=1
 .include levels.inc
 .param tw1=150n tw2=1 tw3=2
@@ -8,11 +6,15 @@
 
 .control
 save v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
++ v(xdut.xa.vrefbuf) v(vrefin)
 tran 0.5n 5.5u
 let tc = tcode
 echo "$&tc" > target.txt
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata nodes.dat v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
++ v(xdut.xa.vrefbuf) v(vrefin)
 .endc
 .end

@@ -1,8 +1,4 @@
-* gyrosar_tb.inc: the bench around the whole converter, shared by dc, wake, power and pd.
-* The deck sets: vdiff (VINP - VINN, V), and tw1, tw2, tw3 (WAKE rises at tw1, falls at tw2,
-* rises again at tw3; a time past the run's end leaves that edge out).
-* Sources: inputs through 500 ohm, VREFIN through 1 kohm, CLK, WAKE and RST_N through 50 ohm with
-* 1 ns edges. Each output loaded by a logic input and its wire (10 fF).
+* gyrosar_tb.inc: bench around the converter
 
 * supply and reference
 vdda vdda 0 {vdd}
@@ -39,4 +35,6 @@ cl0 dout0 0 10f
 clv valid 0 10f
 
 .include $ROOT/spice/refbuf.spice
+.include $ROOT/spice/dac2.spice
+.include $ROOT/spice/analog.spice
 .include $ROOT/spice/gyrosar.spice

@@ -1,32 +1,4 @@
-// sar_ctrl: successive-approximation controller of gyrosar (hand-written, synthesisable).
-//
-// Clock CLK 16 MHz (62.5 ns) from the bench. One frame is 32 cycles = 2 us = 500 kS/s.
-// Rising edges of a frame are numbered 0..31 (fc); "k.5" is the falling edge after edge k.
-//   Track:  edge 0 .. SAMP high (bottom plates on VIN), ST high (top plates on VCM).
-//           ST falls at 1.5 (the sampling instant), SAMP falls at edge 2.
-//   Bit b (9..0) owns edges f = 2 + 3*(9-b), f+1, f+2:
-//           f    the trial code goes out on DP (DN = ~DP),
-//           f+2  CLKC rises (125 ns of DAC and reference settling),
-//           f+3  the comparator's decision is registered (62.5 ns for the comparator),
-//           f+3.5 CLKC falls: on the falling edge after the register edge, never on it (DR1).
-//   Edge 32 = edge 0 of the next frame: bit 0 is registered, DOUT and a one-cycle VALID go out,
-//           tracking starts again (or, with WAKE low, PD rises and the converter sleeps).
-// Wake:   WAKE through two flops, then PD falls; WAIT cycles for bias, VREFBUF and VCM; then the
-//         offset trim with ST high (both comparator inputs on VCM) and SAMP low:
-//         a 5-bit search with the half step HS on, each comparison 2 cycles (trim set at its first
-//         edge, CLKC up at the second, decision registered at the third, CLKC down half a cycle
-//         later); then three votes at the found code T and three at T+1, still with HS on: T+1 is
-//         taken when most of its votes keep it, else T-1 when most of T's votes reject T. HS then
-//         falls and the first frame starts. First VALID: 3 + WAIT + 22 + 32 cycles after WAKE.
-// Comparator convention: Q = 1 iff V(INP) - V(INN) > Vos + s*(TRIM-16) - s/2*HS, with INP on the
-//         N half's top plate and INN on the P half's, so Q = 1 keeps a trial bit (conversion) and
-//         keeps a trial trim bit (search).
-// Asleep and through WAIT, ST stays high: the top plates (2.2 pF) sit on VCM and charge with it, so
-//         that VCM is settled when the trim starts (floating, they took VCM 0.13 V down at the
-//         trim's first edge, ss_cold).
-// Reset:  RST_N low (asynchronous) puts every output at a known value: asleep, PD high, ST high.
-// CLKC and ST are each the OR of a rising-edge flop and its copy on the falling edge, so each
-// rises on a rising edge and falls on a falling edge with no glitch.
+// sar_ctrl: successive-approximation controller
 
 module sar_ctrl #(
     parameter int WAIT = 24              // cycles from PD low to the trim; set from the ss_cold wake run

@@ -1,15 +1,10 @@
-// sar_ctrl_ng: sar_ctrl as ngspice's d_cosim (Icarus, simulation="ivlng") sees it, with one packed
-// input and one packed output vector (hand-written; simulation only, not synthesised).
-// In the XSPICE instance, the node lists follow the vectors from their most significant bit:
-//   ins  [3:0]  = {clk, rst_n, wake, comp}
-//   outs [30:0] = {pd, samp, st, dp[9:0], clkc, trim[4:0], hs, dout[9:0], valid}
-// dn (always ~dp) is left out: an output vector of more than 32 bits stalls ngspice 45's d_cosim
-// at the first time step (seen here at 33 bits), so the N half's plate drivers invert DP in
-// transistors (spice/gyrosar.spice).
+// sar_ctrl_ng: sar_ctrl as d_cosim sees it
 `timescale 1ns / 1ps
 module sar_ctrl_ng #(parameter int WAIT = 24) (
-    input  logic [3:0]  ins,
-    output logic [30:0] outs
+    // node lists follow the vectors from their most significant bit
+    input  logic [3:0]  ins,             // {clk, rst_n, wake, comp}
+    // dn left out: ngspice 45's d_cosim stalls on an output vector over 32 bits
+    output logic [30:0] outs             // {pd, samp, st, dp[9:0], clkc, trim[4:0], hs, dout[9:0], valid}
 );
     logic pd, samp, st, clkc, hs, valid;
     logic [9:0] dp, dn, dout;

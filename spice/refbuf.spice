@@ -1,10 +1,4 @@
-* refbuf: the reference buffer level (hand-written SPICE)
-* bias + ota2 closed in unity gain (INP = VREFIN, OUT = INN = VREFBUF) + the VREFBUF decap.
-* Leaf cells bias and ota2 come from xschem (build/xschem/*.spice), supplied by the netlist of the run.
-*
-* Ports: VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0
-*   PD      active high, 1.8 V logic: bias and ota2 off, VREFBUF pulled low, no static current
-*   RZT1/0  static trim of ota2's nulling resistor: 00 x1.0, 01 x0.8, 10 x1.2, 11 x0.93
+* refbuf: reference buffer
 .subckt refbuf VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0
 * beta-multiplier bias with its start-up; sources IB (20 uA at tt) into ota2's NMOS diode
 xbias VDDA VSSA PD ib bias

@@ -13,11 +13,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import codes  # noqa: E402
 
 
-def run(mode, data, target):
-    """Runs the script as signoff does, on a folder holding codes.dat and target.txt."""
+def run(mode, data, target, nodes="nodes_known.dat"):
+    """Runs the script as signoff does, on a folder holding codes.dat, nodes.dat and target.txt."""
     with tempfile.TemporaryDirectory() as d:
         if data:
             shutil.copy(os.path.join(CASES, data), os.path.join(d, "codes.dat"))
+        if nodes:
+            shutil.copy(os.path.join(CASES, nodes), os.path.join(d, "nodes.dat"))
         if target is not None:
             with open(os.path.join(d, "target.txt"), "w") as f:
                 f.write(f"{target}\n")
@@ -37,6 +39,20 @@ class KnownAnswers(unittest.TestCase):
     def test_dc_error_both_signs(self):
         self.assertEqual(run("dc", "codes_dc_320.dat", 322)[1]["err_lsb"], "2")
         self.assertEqual(run("dc", "codes_dc_320.dat", 317)[1]["err_lsb"], "3")
+
+    def test_dc_trim_code_at_first_valid(self):
+        # 16 until 4 us, 22 from then; the first VALID is at 5.0 us
+        self.assertEqual(run("dc", "codes_dc_320.dat", 320)[1]["trim_code"], "22")
+
+    def test_dc_l_range_either_half(self):
+        for nodes in ("nodes_known.dat", "nodes_swapped.dat"):
+            fig = run("dc", "codes_dc_320.dat", 320, nodes)[1]
+            self.assertEqual(fig["l_min_v"], "-0.050", nodes)
+            self.assertEqual(fig["l_max_v"], "1.250", nodes)
+
+    def test_dc_vref_error_sign(self):
+        self.assertEqual(run("dc", "codes_dc_320.dat", 320)[1]["vref_err_mv"], "-4.400")
+        self.assertEqual(run("dc", "codes_dc_320.dat", 320, "nodes_swapped.dat")[1]["vref_err_mv"], "2.100")
 
     def test_wake_wrong_first_code_costs_a_frame(self):
         # first wake: WAKE 0.1 us, codes 500 (wrong), 320, 321 -> 7.1 - 0.1 = 7.0 us
@@ -71,6 +87,12 @@ class MustFail(unittest.TestCase):
 
     def test_garbled_target(self):
         self.assertEqual(run("dc", "codes_dc_320.dat", "3x0"), (1, {}))
+
+    def test_missing_nodes(self):
+        self.assertEqual(run("dc", "codes_dc_320.dat", 320, None), (1, {}))
+
+    def test_garbled_nodes(self):
+        self.assertEqual(run("dc", "codes_dc_320.dat", 320, "nodes_garbled.dat"), (1, {}))
 
     def test_wake_never_right(self):
         self.assertEqual(run("wake", "codes_wake_never.dat", 320), (1, {}))

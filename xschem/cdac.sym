@@ -14,6 +14,9 @@ L 4 60 -130 60 130 {}
 L 4 60 -110 80 -110 {}
 B 5 77.5 -112.5 82.5 -107.5 {name=TOP dir=inout}
 T {TOP} 55 -115 0 1 0.15 0.15 {}
+L 4 60 -90 80 -90 {}
+B 5 77.5 -92.5 82.5 -87.5 {name=L dir=inout}
+T {L} 55 -95 0 1 0.15 0.15 {}
 L 4 -80 -110 -60 -110 {}
 B 5 -82.5 -112.5 -77.5 -107.5 {name=B9 dir=inout}
 T {B9} -55 -115 0 0 0.15 0.15 {}
@@ -47,5 +50,8 @@ T {B0} -55 65 0 0 0.15 0.15 {}
 L 4 -80 90 -60 90 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=BD dir=inout}
 T {BD} -55 85 0 0 0.15 0.15 {}
-T {@symname} 0 110 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=BS dir=inout}
+T {BS} -55 105 0 0 0.15 0.15 {}
+T {@symname} 0 120 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -150 0 0 0.2 0.2 {hcenter=true}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {topsw: CDAC top plate to VCM while ST is high (hand-written schematic).
+T {topsw: CDAC top plate to VCM while ST is high (hand-written schematic); also node L to VSSA asleep.
 ST falls half a cycle before SAMP: this switch opening is the sampling instant (bottom-plate sampling).
 Chosen: one lvt NMOS (M7) with a half-size dummy (M8), not a TG. At VCM = 0.6 V a TG's PMOS
 has VSG = 0.6 V, below |VTP| of the lvt PMOS at ss_cold: it carries almost no channel, so its charge

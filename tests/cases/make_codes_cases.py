@@ -68,3 +68,37 @@ fields[4] = "x.x"
 lines[4] = " ".join(fields)
 with open(os.path.join(HERE, "codes_garbled.dat"), "w") as f:
     f.write("\n".join(lines))
+
+
+def write_nodes(name, rows, head=None):
+    head = head or ["time", "v(xdut.xa.lp)", "v(xdut.xa.ln)"] + [f"v(xdut.trim{i})" for i in range(4, -1, -1)] + \
+        ["v(xdut.xa.vrefbuf)", "v(vrefin)"]
+    with open(os.path.join(HERE, name), "w") as f:
+        f.write(" ".join(f"{h:<15}" for h in head) + "\n")
+        for r in rows:
+            f.write(" ".join(f"{x: .8e}" for x in r) + "\n")
+
+
+def nodes(points, end):
+    """points: [(t, lp, ln, trim code, VREFBUF)], held until the next point, 1 ns edges;
+    VREFIN at 1.2 V."""
+    rows = []
+    for k, (t, lp, ln, code, vb) in enumerate(points):
+        bits = [VDD * ((code >> i) & 1) for i in range(4, -1, -1)]
+        rows.append([t, lp, ln] + bits + [vb, 1.2])
+        t_next = points[k + 1][0] if k + 1 < len(points) else end
+        rows.append([t_next - EDGE, lp, ln] + bits + [vb, 1.2])
+    return rows
+
+
+# trim code 16 until 4 us, then 22 = 0b10110 (reversed bits read 13);
+# L of P lowest (-0.050 V), L of N highest (1.250 V); VREFBUF 1.1956 V from 4 us (-4.4 mV)
+write_nodes("nodes_known.dat", nodes([(0.0, 0.0, 0.0, 16, 0.0), (1.0e-6, -0.05, 1.1, 16, 1.2),
+                                      (4.0e-6, 0.3, 1.25, 22, 1.1956)], 5.3e-6))
+# the same extremes the other way round: L of N lowest, L of P highest; VREFBUF 2.1 mV high
+write_nodes("nodes_swapped.dat", nodes([(0.0, 0.0, 0.0, 16, 0.0), (1.0e-6, 1.25, -0.05, 16, 1.2),
+                                        (4.0e-6, 1.1, 0.3, 22, 1.2021)], 5.3e-6))
+# a trim net missing from the header
+write_nodes("nodes_garbled.dat", [[0.0, 0.0, 0.0, 0, 0, 0, 0], [5.3e-6, 0.1, 0.1, 0, 0, 0, 0]],
+            head=["time", "v(xdut.xa.lp)", "v(xdut.xa.ln)", "v(xdut.trim4)", "v(xdut.trim3)",
+                  "v(xdut.trim2)", "v(xdut.trim1)"])

@@ -1,0 +1,162 @@
+# gyrosar: design notes
+
+Each design failure met on the way: what missed, the cause seen in the waveforms or the netlist, and
+the fix. Figures are from schematic runs (estimated wire loads) through `signoff sim`, at the corner
+named.
+
+## ota2 and bias (reference buffer)
+
+1. **Phase margin at 1 pF, Rz x1.2, was 24-43 deg in the first cut** (gm1 about 0.2 mS, M6 64/1).
+   Cause: above the left-half-plane zero the loop gain flattens, so fu ran out to 60-100 MHz, onto
+   the pole of o1 (1/(2 pi Rz Cgs6)). Fix: input pair cut to 10/2 and M6 to 48/1 (four 12/1).
+2. **PM at ff_hot, 5 pF, Rz x0.8, was 50-52 deg.** Cause: a low mirror pole, M3/M4 24/2 with
+   190 fF each. Fix: M3/M4 12/1, about +7 deg.
+3. **The bias core settled at 0.8 uA in a scratch netlist.** Cause: the kit's FET subcircuit ignores
+   `mult`; only `m=` multiplies, so the beta multiplier's K was 1 (seen as 6 mV across the source
+   resistor). Fix: `m=` on the kit device (the kit's xschem symbols write both).
+4. **Power-down current at ff_hot was 199 nA for bias and ota2.** Cause: regular PMOS at L = 0.15
+   leak about 45 nA each at 85 C, and the lvt M6 leaked 56 nA into the OUT pull-down. Fix: PMOS at
+   L = 0.35 and a series PMOS switch (MPS) in M6's source, open asleep: 8.8 nA.
+5. **Rz ratios at ss_cold were 0.819 / 1.189** with 4 um segment switches, whose on-resistance is
+   high where o1 sits at 0.91 V. Fix: switches W = 10: 0.806 / 1.202.
+6. **The first Rz (9.84 k) put the zero at or below the 5 pF pole** (12.3 against 13.0 MHz at tt).
+   Fix: Rz 9.0 k, so that it sits just above at tt, and the pair widened to 10 um to keep fu at 5 pF
+   above 10 MHz at tt. Cost: worst PM 65.7 -> 60.2 deg (ff_hot). At ss_cold the zero still falls
+   below the pole (11.2 against 12.6 MHz); the margin there is 74 deg.
+7. **The IB ammeter rang by +-0.5 uA asleep** in the start-up bench: trapezoidal ringing, not the
+   circuit. Fix: gear integration in benches/startup.sp.
+
+## cdac, bpsw, topsw
+
+1. **Idle current of bpsw read about 2 nA at every corner, cold as well as hot.** Cause: i(vdd)
+   alternated +-15 uA between time steps (trapezoidal ringing), then a slow tail from floating PMOS
+   stack nodes settling. Fix (bench): gear integration, each static state held 1.5 us, mean over its
+   last 0.3 us.
+2. **(Superseded by note 5.) The cdac bench's operating point failed** ("singular matrix" at the LSB-side node L; gmin and
+   source stepping failed) and the transient started with VCM at 0.41 V. Cause: L touches only MIM
+   plates and has no DC path. Fix: a 0.5 x 0.5 um n+/substrate diode D1 on L; L settles once near
+   0 V and the junction stays reverse-biased (charge error far below 0.01 LSB). Remaining limit: an
+   operating point taken with the LSB plates above ground clamps L once through D1 and spoils that
+   one conversion, so the converter benches start from reset with SAMP low.
+3. **A first tracking error of 0.33 mV was the bench's.** The waveform showed VCM kicked from 0.593
+   to 0.81 V: the previous code moved both halves' plates up together, a common-mode kick that VCM
+   (60 k, 3.6 pF) was still recovering from. Fix (bench): start from a tracked 0.6 V state, balanced
+   codes, input steps at 0.6 V common mode.
+4. **Charge injection of the top switch:** a lone lvt NMOS stepped TOP by -1.33 mV when ST fell (tt).
+   A transmission gate can't cancel it here (the lvt PMOS has VSG = 0.6 V at VCM, below its |VT| of
+   0.74 V at ss_cold). Fix: a half-size lvt dummy on TOP, closed as the switch opens: -0.05 mV.
+5. **The first code after a wake was 3 to 4 LSB high just below 64-code boundaries** (dc deck at
+   other codes, tt: 60, 188, 444, 699-701 gave 63, 191, 447, 703; the second frame exact). Cause, in
+   the waveform of node L at code 700: L had no reset, only the junction D1, and the LSB-side
+   plates sampled VIN and then swung to the rails, so L followed them about one to one: L of the N
+   half sat at +0.22 V in the trim and fell to -0.80 V in the first conversion, forward-biasing D1
+   (and any junction on L). Fix at the cause: the LSB-side plates (B4..B0, BD) sample VSSA while
+   the MSB side samples VIN; L is tied to VSSA while ST and TN are both high (SL = ST AND TN, so the
+   tie opens with the top plates at the sampling instant and never while the plates move); a 1 Cu
+   sampling dummy BS on the MSB side keeps the full scale at +-1.2 V; D1 is gone. First run (the
+   first bench, codes 60, 188, 444, 699, 700, 701, 2, 1021): every code exact at tt and at ss_cold.
+6. **L of the N half fell to -0.47 V (tt) and -0.90 V (ss_cold) before the wake** (first bench,
+   l_min_v, with the fix of note 5). Cause: asleep, ST is high but SAMP low, so SL is low and L
+   floats; the N half's LSB plates sit on VREFBUF (DN = 1), and the buffer's output falls when
+   PD rises, taking L below VSSA. Fix: a topsw on each L, closed by PD, holds L at VSSA asleep;
+   after the wake L rises with VREFBUF by at most 32/33 of it and is set again at the first track.
+
+7. **In the converter, L of the N half dipped to -0.29 V for about 1 ns at each track start** (dc
+   at tt, l_min_v, with SL = ST AND TN driving a topsw). Cause, in the waveform at the first track:
+   the N half's LSB plates fall from VREF to VSSA as soon as TN closes their sampling gates, and the
+   tie of L followed four gate delays later (bpph's NAND and inverter, then the topsw's own
+   inverter pair), so L followed its plates down first. Fix: L's switch sits on TN itself, the
+   net of the sampling gates, as an lvt NMOS 8/0.15 with a 4/0.15 dummy on TP (spice/dac2.spice);
+   bpph loses its SL logic and its ST input. L now lets go at TN's fall, half a cycle after TOP
+   floats, with L and its plates held meanwhile, so the sampled charge is the same. Scratch runs,
+   dc at tt, level 1: l_min_v -0.293 V (SL), -0.194 V (TN, 4/0.15), -0.154 V (TN, 8/0.15); codes
+   65 in each. The bridge CB was sized again for the larger load on L (note 8).
+8. **The LSB side weighed -1.55 % (tt) and the 32-code boundaries were +0.47 LSB wide** in the cdac
+   bench with CB = 32/31 Cu, after the three switches moved onto L. Cause: the load Cp on L
+   (Cw2 and the switches' junctions) shrinks each LSB-side weight by Cp / (32 Cu + CB + Cp). Fix:
+   CB = (32 Cu + Cp) / 31, from the measured error: 4.10 um for the SL switches, then 4.12 um for
+   the TN switch with its dummy (LSB side -1.01 % before, -0.11 % after at tt; +0.06 % ss_cold,
+   -0.35 % ff_hot; 32-code boundaries +0.02 / -0.03 / +0.10 LSB).
+
+## bpph and bpsw (bottom-plate switch drivers)
+
+1. **The first code at tt read 512 for 700 after the drivers moved into one bpph.** The waveform
+   showed the plate code of bit 8 of the N half stuck at 0.34 V, two drivers fighting. Cause: the
+   inner net of bpsw named `d`, beside the port `D`; ngspice's names are case-insensitive, so the
+   inverter's output was shorted to its input. Fix: the inner net renamed `di`.
+2. **The netlist of bpsw kept its old pin order after the symbol changed.** Cause: the Makefile
+   rule for build/xschem/NAME.spice depended on the .sch only. Fix: it depends on the .sym too.
+
+## Controller in ngspice
+
+1. **The first whole-circuit run stalled at its first time step, with no message.** Cause: the
+   controller's d_cosim output vector had 41 bits (DN included); ngspice 45's d_cosim with Icarus
+   stalls for any output vector over 32 bits (seen with a one-line module: 32 bits run, 33 hang).
+   Fix: DN (always not DP) left out of the vector; the N half's plate codes come from DP through
+   ten dinv cells in spice/gyrosar.spice. The output vector is 31 bits.
+
+## vcm and the top plates at wake
+
+1. **VCM was 25-30 mV short of its final value when the trim started, at ss_cold** (scratch run of
+   the converter with the wake sequence). Two causes, seen in v(vcm): the first cut's divider
+   (2 x 240 k, 3.6 pF: tau 0.55 us at ss_cold, res high) was slow; and with ST low through sleep and
+   WAIT the top plates floated, so at the trim's first edge they took VCM from 0.58 to 0.45 V. Fix:
+   the controller holds ST high asleep and through WAIT (the top plates charge with VCM), the
+   divider is 2 x 120 k (5 uA, the budget) and the decap 1 pF, since the top plates are most of the
+   load and their track kicks cancel between the halves. VCM at the trim's start: 0.5835 V against
+   0.5857 V final (ss_cold, scratch run with the comparator not yet drawn).
+
+## Comparator kickback in the converter
+
+1. **dc at tt missed at level 8 (999 for 1002) while the comparator bench met every figure.** An
+   ideal comparator in a scratch copy of the converter gave 1002. In the waveforms, the PMOS pair's
+   kickback at the CLKC rise lifted both top plates by about 100 mV common mode within 1 ns. The top
+   plates float during the search, so that charge flows on through the CDAC into the bottom-plate
+   switches, whose resistances depend on the code (VREF side: PMOS ~0.69 k; VSSA side: NMOS ~0.44 k).
+   The two halves hold different codes, so the common-mode kick came back as a differential error
+   of -12 to -17 mV at the decision; with equal bottom resistances (scratch run) there was no shift.
+   First fix: the clock inverter's pull-down MC2 made weak (W/L 0.42/4), so the tail turns on over
+   a few ns. dc at tt then within 1 LSB at all eight levels, but ff_hot level 8 gave 998 (4 LSB).
+   A weaker MC2 still (L 8 or 12, scratch runs at ff_hot level 8) gave 999: the edge rate is not the
+   cause. Fix at the cause: M46, the bottom-plate switch to VSSA, narrowed from 2/0.15 to 1/0.15, : its
+   resistance is now 0.94-0.97 k over the corners against M45's 0.62-0.69 k (bpsw bench), 1.4 to 1.6
+   times M45's instead of 0.6 times, and M46 gets VGS = VDDA where M45 has only VREF. ff_hot level 8: 1001. dc at tt, all eight levels
+   (`signoff sim ... dc --corner tt`): errors 0, 0, 0, 0, 1, 0, 0, 0 LSB. MC2 stays at 0.42/4
+   (comparator bench at ss_cold: decide 4.17 ns, step 1.42 mV, Q held through reset).
+
+2. **After the CDAC's sampling changed (DR9), codes 2 and 1021 read 3 and 1020 at ff_hot**, every
+   other code run exact at every corner (first bench). A scratch copy with an ideal comparator (the
+   sign of TOP_N - TOP_P at the CLKC rise, through a d_dff, no kickback) gave 2 and 1021 there: the
+   comparator's kickback, with its input-dependent offset, still makes up to 1 LSB at the ends of
+   the range at ff_hot. Not mended: the row (dc_first) holds 2 LSB and the error sits at the ends.
+
+## A whole-circuit run that never finished
+
+1. **dc at ff_hot, level 5, ran past signoff's 30 minute time-out** (the whole sign-off run), where
+   every other dc run takes 4 to 5 minutes. Runs of the same deck cut at 1.5 to 5.2 us finished at
+   the usual pace; a run stopped at 5.2097 us and then advanced five time points at a time showed where: at
+   the frame's last edge (VALID, DOUT, SAMP and ST rising, DP falling to 0, all through dac_bridges
+   with 1 ns edges, every bridge input far from its threshold), ngspice's time step fell to about
+   1e-16 s and stayed there, with no error. Gear integration (instead of trapezoidal) did not help,
+   nor a print step of 0.4 ns; 0.5 ns bridge edges, or a hysteresis on the adc_bridge, each let the
+   same deck run through. The mechanism inside ngspice was not found. Fix: the dac_bridges of the
+   controller's outputs have 0.5 ns edges, about the output slew of a small standard-cell driver;
+   the hysteresis was not taken, since between its thresholds the bridge hands the controller an
+   unknown value. Still open: any other run may meet the same stall; CI prints each run's time.
+
+## Sign-off cost
+
+1. **The clean-clone CI run on 91a0bb3 took 227 CPU-minutes** (29.8 min on 8 cores), over the 150
+   that a 2-core machine can land in CI's 120 minutes. Causes, by where the CPU went: 24 dc runs
+   (100 CPU-minutes), 30 trim samples (79), three wake runs (32). Of the converter's ~1,250 MOS,
+   the 22 bottom-plate switch cells held ~1,000, each with its own break-before-make chain, and
+   device evaluation took 72 % of a dc run (ngspice's profile, old dc at tt). Steps, each with a
+   named run before and after:
+   - One phase generator (bpph) for the 24 plate switches, and node L defined at every sample
+     (DR9): dc at tt, level 5, old (git archive of 91a0bb3) and new side by side on the same
+     machine (`signoff sim ... dc --corner tt --at level=5`, 2026-12-25): 239 CPU-s, code 593
+     before; 122 CPU-s, code 592 (the level's own code) after.
+   - The trim bench's raw offset and residual by bisection: @TRIM_NOTE@
+   - WAIT stays 24 cycles: the settling run at ss_cold (review table, DR12) leaves VCM 16 mV short
+     at 1.5 us, and the dc runs already cost less than the 100 s aimed at.
+   Clean-clone CI after the steps: @CI_NOTE@
