@@ -30,8 +30,7 @@ T {PD: own inverters MI1 (PD -> pdb), MI2 (pdb -> pdi), so the PD pin meets only
 gates. Asleep: MPU pulls vp to VDDA (MP3/MP4/MP5 off), MPD pulls vn to VSSA (MN1/MN2/MK off),
 MST pulls st low (MS off); IB is pulled low by ota2. PMOS at L >= 0.35 (a regular PMOS at
 L = 0.15 leaks 45 nA/um at ff_hot, 85 C, 1.9 V). Left: lvt MP4/MP5 leakage, ~8 nA at ff_hot.} 500 260 0 0 0.15 0.15 {}
-T {Cw1..Cw5: estimated wire loads (schematic only; replaced by extraction once drawn):
-2 fF on local nets, 5 fF on IB, which runs to ota2.} -220 680 0 0 0.15 0.15 {}
+T {No estimated wire loads: the drawn cell (layout/bias.tcl) carries its own, from extraction.} -220 680 0 0 0.15 0.15 {}
 C {iopin.sym} -420 -240 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -420 -200 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -420 -160 0 0 {name=p3 lab=PD}
@@ -335,18 +334,3 @@ C {lab_pin.sym} 420 400 0 1 {name=l66 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 380 430 0 0 {name=l67 sig_type=std_logic lab=pdi}
 C {lab_pin.sym} 420 460 0 1 {name=l68 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 420 430 0 1 {name=l69 sig_type=std_logic lab=VSSA}
-C {capa.sym} -200 600 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -200 570 0 1 {name=l70 sig_type=std_logic lab=vn}
-C {lab_pin.sym} -200 630 0 1 {name=l71 sig_type=std_logic lab=VSSA}
-C {capa.sym} -100 600 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -100 570 0 1 {name=l72 sig_type=std_logic lab=vp}
-C {lab_pin.sym} -100 630 0 1 {name=l73 sig_type=std_logic lab=VSSA}
-C {capa.sym} 0 600 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 570 0 1 {name=l74 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 0 630 0 1 {name=l75 sig_type=std_logic lab=VSSA}
-C {capa.sym} 100 600 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 570 0 1 {name=l76 sig_type=std_logic lab=st}
-C {lab_pin.sym} 100 630 0 1 {name=l77 sig_type=std_logic lab=VSSA}
-C {capa.sym} 200 600 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 570 0 1 {name=l78 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 200 630 0 1 {name=l79 sig_type=std_logic lab=VSSA}
