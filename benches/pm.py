@@ -1,25 +1,9 @@
 #!/usr/bin/env python3
-"""Phase margin of the reference buffer's loop gain (post script of bench bufloop).
-
-benches/bufloop.sp writes bufloop_t.dat into its run folder ($SIGNOFF_DIR): a header line
-"frequency tre tim", then one line per frequency with the real and imaginary parts of the loop
-gain T = -v(out)/v(inn). This script prints
-
-    pm_deg = N    180 + phase of T at the unity-gain crossing
-    fu_mhz = N    the unity-gain frequency
-    gain_db = N   |T| at the lowest frequency, in dB
-
-The crossing is interpolated linearly in (log f, dB); the phase is unwrapped from the lowest
-frequency, where it must lie within +-90 deg (negative feedback at DC), and interpolated in log f
-at the crossing. It prints no figure and exits non-zero on a missing or garbled file, on
-frequencies that do not rise, on a loop that is not negative feedback at DC, on no crossing, or on
-more than one crossing.
-
-Usage: python3 benches/pm.py [FILE]   (default: $SIGNOFF_DIR/bufloop_t.dat)
-"""
+"""Phase margin of the reference buffer's loop gain."""
 import math
-import os
 import sys
+
+import wrdata
 
 DATA_NAME = "bufloop_t.dat"
 HEADER = ["frequency", "tre", "tim"]
@@ -32,31 +16,10 @@ class PmError(Exception):
 
 def read_loop(path):
     """Return (freqs, re, im) from a bufloop data file; raise PmError on anything unexpected."""
-    try:
-        with open(path, encoding="ascii") as fh:
-            lines = [ln.split() for ln in fh if ln.strip()]
-    except (OSError, UnicodeDecodeError) as exc:
-        raise PmError(f"can't read {path}: {exc}") from exc
-    if not lines or lines[0] != HEADER:
-        raise PmError(f"{path}: first line is not '{' '.join(HEADER)}'")
-    freqs, res, ims = [], [], []
-    for num, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise PmError(f"{path}:{num}: expected 3 numbers, got {len(fields)} fields")
-        try:
-            f, re_, im_ = (float(x) for x in fields)
-        except ValueError as exc:
-            raise PmError(f"{path}:{num}: not a number ({exc})") from exc
-        if not all(math.isfinite(v) for v in (f, re_, im_)):
-            raise PmError(f"{path}:{num}: value is not finite")
-        if f <= 0 or (freqs and f <= freqs[-1]):
-            raise PmError(f"{path}:{num}: frequency {f} does not rise above {freqs[-1] if freqs else 0}")
-        freqs.append(f)
-        res.append(re_)
-        ims.append(im_)
-    if len(freqs) < MIN_POINTS:
-        raise PmError(f"{path}: only {len(freqs)} points")
-    return freqs, res, ims
+    cols = wrdata.read(path, HEADER, PmError, MIN_POINTS)
+    if cols["frequency"][0] <= 0:
+        raise PmError(f"{path}: frequency {cols['frequency'][0]} is not above 0")
+    return cols["frequency"], cols["tre"], cols["tim"]
 
 
 def unwrap_deg(phases):
@@ -107,17 +70,9 @@ def phase_margin(freqs, res, ims):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: pm.py [FILE]", file=sys.stderr)
+    path = wrdata.data_path(argv, "pm.py", DATA_NAME)
+    if path is None:
         return 2
-    if len(argv) == 2:
-        path = argv[1]
-    else:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            print("pm.py: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
-            return 2
-        path = os.path.join(run_dir, DATA_NAME)
     try:
         pm, fu, gain = phase_margin(*read_loop(path))
     except PmError as exc:

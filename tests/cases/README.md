@@ -1,6 +1,6 @@
 # tests/cases
 
 Inputs of the measurement scripts' tests. Every .dat file here is generated, not hand-written:
-codes_*.dat by make_codes_cases.py, pm_*.dat by pm_make.py, trim_*.dat by trim_make.py (each
-writes a known answer, or a garbled or missing input that must fail). Run a generator from the
-project's root to write its files again.
+codes_*.dat and nodes_*.dat by make_codes_cases.py, pm_*.dat by pm_make.py, settle_*.dat by
+settle_make.py, trim_*.dat by trim_make.py (each writes a known answer, or a garbled or missing
+input that must fail). Run a generator from the project's root to write its files again.
