@@ -1,12 +1,4 @@
-* bufloop: loop gain of the reference buffer (bias + ota2) at one corner, load {cload}, Rz trim {rz} (row buf_pm)
-* The loop is broken at OUT -> INN: 1 TH closes it at DC (so the operating point is the unity-gain buffer's),
-* 1 F couples the AC source into INN. Loop gain T = -v(out)/v(inn) with v(inn) = 1 from the source.
-* The bias cell feeds IB (IB follows the corner: about 0.7 x typical at ss_cold, 1.4 x at ff_hot).
-* signoff sets .param cload and .param rz from the row (a run without them stops on the missing parameter).
-* Figures: ib_ua, iota_ua (ota2 supply: stage one + stage two), ibias_ua (bias supply, IB included),
-* itot_ua, verr_mv (OUT - INP at DC), dc_gain_db (|T| at 10 Hz), rz_ratio (Rz x Cc at this RZT over
-* Rz x Cc at RZT = 00, from the AC voltages across Rz and Cc at 100 kHz), rzcc_ns; the post script
-* benches/pm.py reads bufloop_t.dat from the run folder and prints pm_deg, fu_mhz, gain_db.
+* bufloop: reference buffer loop gain
 
 * supply: one source at {vdd}, two 0 V ammeters (bias, ota2)
 vdd vdd 0 {vdd}

@@ -1,26 +1,4 @@
-* comp: design bench of the StrongARM comparator with its 5-bit trim (signoff sim ... comp --corner ss_cold)
-* The comparator alone, loaded as in the converter: each input on a 1.1 pF cap_mim_m3_1 (the CDAC top
-* plate) fed from VCM = 0.6 V through 500 ohm; CLKC, TRIM4..0 and HS through 50 ohm with 1 ns edges;
-* Q into an adc_bridge (the controller's input) and 5 fF. CLKC runs at 16 MHz, 50 % duty, from a
-* defined reset (CLKC low for the first 100 ns). Print step 0.113 ns, off the clock's breakpoints (a print
-* time 1e-22 s from a breakpoint stops ngspice: timestep too small).
-* Cycle k: CLKC rises at 100 ns + k * 62.5 ns. The differential input changes 26.25 ns before a rise,
-* in the middle of the reset phase.
-*   cycles 0-3    -10 mV, +0.23 mV, -0.23 mV, -10 mV: decision time at +-0.23 mV and Q held through reset
-*   cycles 6-86   TRIM 16, HS 0, ramp -0.8 .. +0.8 mV      (0.02 mV a decision)
-*   cycles 88-168 TRIM 17, ramp +0.9 .. +2.5 mV
-*   cycles 170-250 TRIM 15, ramp -2.5 .. -0.9 mV
-*   cycles 252-332 TRIM 16, HS 1, ramp -1.6 .. 0 mV
-*   cycles 334-414 TRIM 0, ramp -36 .. -20 mV               (0.2 mV a decision)
-*   cycles 416-496 TRIM 31, ramp +18 .. +34 mV
-*   then CLKC stays low with both inputs at VCM: the idle current.
-* A threshold is the ramp value halfway between the last decision Q = 0 and the first Q = 1 (the ramp
-* rises); a ramp whose first decision is already 1, or that never flips, prints no figure.
-* Prints: decide_ns (the worse of +0.23 mV and -0.23 mV, CLKC at VDDA/2 to Q at 90 % / 10 % of VDDA),
-* q_hold, thr16_mv, thr17_mv, thr15_mv, thr16hs_mv, thr0_mv, thr31_mv, step_mv (TRIM 16 -> 17),
-* step_lo_mv (15 -> 16), step_avg_mv ((thr31 - thr0) / 31), hs_mv (shift by HS at TRIM 16),
-* idd_16m_ua (mean VDDA current clocked at 16 MHz), q_dec_fc (charge a decision), idd_conv_ua (at the
-* converter's 5 decisions a microsecond), idd_off_na (CLKC low, inputs at 0.6 V).
+* comp: comparator and its trim
 
 * ---- supply
 vdd vdda 0 {vdd}

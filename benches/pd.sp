@@ -1,7 +1,4 @@
-* pd: power-down current of the whole converter (row at 85 C and 1.9 V, every corner)
-* Reset released at 100 ns, WAKE held low, the clock running: the converter sleeps with PD high.
-* idd_ua = mean of I(VDDA) + I(VREFIN) over 1 us after 3 us asleep, from a transient (an operating
-* point could hide a metastable latch).
+* pd: power-down current
 .param vdiff=0
 .param tw1=1 tw2=2 tw3=3
 .include gyrosar_tb.inc

@@ -1,8 +1,4 @@
-* power: analog supply power of the whole converter converting at 500 kS/s (typical, 1.8 V, 27 C)
-* Input at level 5. Wake at 150 ns; the mean VDDA current over the whole frame that follows the
-* first VALID (VALID to VALID: the track, ten bit cycles, the buffer and the comparator).
-* avdd_uw = vdd * mean I(VDDA). The controller's own power is the digital supply's (it runs in
-* d_cosim); the bridges' drive of the leaf cells' input gates is counted there too.
+* power: supply power converting
 .param level=5
 .include levels.inc
 .param tw1=150n tw2=1 tw3=2

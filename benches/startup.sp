@@ -1,22 +1,4 @@
-* startup: bias start-up from a supply ramp and from a PD release (row bias_start)
-* The bias feeds its next stage, ota2 (IB into ota2's NMOS diode), with ota2 closed as the buffer on
-* VREFBUF (3 pF decap + 0.7 pF of CDAC as one load). IB is read through a 0 V ammeter.
-*
-* Supply ramp: 0 -> {vdd} in 10 us with PD low. An on-chip regulator's soft start ramps in 10 us to
-* 1 ms; 10 us is the fast end of that range. The start-up kick follows the supply through the kick
-* inverter and a MIM capacitor, so the ramp's speed sets when, not whether, the core starts.
-* PD release: PD high at 12 us (everything asleep), low again at 15 us with the supply up,
-* 50 ohm source with 1 ns edges.
-*
-* Time to within 10 % of the final IB: the last crossing of abs(IB - IBfinal) = 0.1 IBfinal, with
-* IBfinal the mean over the last 200 ns before each window's end.
-*   t_ramp_us  from the end of the ramp (10 us); 0 when IB is already in band as the ramp ends
-*   t_pd_us    from the PD release (15 us, 50 % of the edge)
-*   start_us   the worse of the two
-* Also: isleep_na, isleep_ref_na = mean supply current and magnitude of the VREFIN current while
-* asleep (13 to 15 us).
-* A final IB under 5 uA (the core never started; it runs at 14 to 28 uA over the corners) ends the
-* run with no figure, as does a crossing that is never found.
+* startup: bias start-up
 
 * Gear integration: trapezoidal rings on the stiff, nearly idle IB node while asleep
 .options method=gear

@@ -1,0 +1,233 @@
+# gyrosar: the benches
+
+What each bench runs and what it prints, one section a bench. The decks are plain ngspice decks;
+signoff supplies the models, the corner, `.param vdd` and `vref`, and the cells' netlists, and runs
+each deck once for each corner and point of the rows that use it (`signoff help spec`).
+
+## benches/bpsw.sp
+
+bpsw design bench: one bottom-plate switch loaded by a 16 Cu plate (the largest, B9 / B4).
+
+```
+signoff supplies the models, the corner, .param vdd and vref, and the cells' netlists.
+Prints:
+  ron_max_kohm     worst TG on-resistance over VIN 0 to 1.2 V (SAMP high), across the cell's pins
+  vin_at_max_v     VIN where that worst lies
+  c_plate_ff       the 16 Cu MIM at this corner (kit model value)
+  rc_ns            ron_max * c_plate; budget 11.7 ns at ss_cold (8.3 tau in the 94 ns track)
+  ron_vref_kohm    M45 (plate to VREF, D = 1), plate settled at VREF
+  ron_vssa_kohm    M46 (plate to VSSA, D = 0), plate settled at VSSA
+  t_vref_ns        SAMP falls and D rises on one edge: plate from VIN to within 0.5 mV of VREF
+  t_vssa_ns        D falls: plate from VREF to within 0.5 mV of VSSA
+  t_track_ns       SAMP rises: plate from VREF to within 0.5 mV of the VIN source (500 ohm included)
+  bbm_*_ns         break-before-make gaps between 50 % crossings of the switch gates (> 0 = gap)
+  q_short_fc       charge drawn from VREF while the plate goes VREF -> VSSA or VREF -> VIN
+                   (no path from VREF to VSSA or VIN: a few fC of gate coupling, against 770 fC of plate)
+  q_plate_fc       charge drawn from VREF while the plate goes VSSA -> VREF (C_plate * VREF)
+  idle_na          worst mean VDDA current over the four static (SAMP, D) states (transient)
+Sources: VIN through 500 ohm, SAMP and D through 50 ohm with 1 ns edges, VREFBUF as {vref}
+behind 100 ohm (an estimate of the buffer's output impedance with its decap), supply {vdd}.
+The plate's top (c0) sits on a stiff 0.6 V VCM node, the heaviest load the switch can see.
+```
+
+## benches/bufloop.sp
+
+bufloop: loop gain of the reference buffer (bias + ota2) at one corner, load {cload}, Rz trim {rz} (row buf_pm)
+
+```
+The loop is broken at OUT -> INN: 1 TH closes it at DC (so the operating point is the unity-gain buffer's),
+1 F couples the AC source into INN. Loop gain T = -v(out)/v(inn) with v(inn) = 1 from the source.
+The bias cell feeds IB (IB follows the corner: about 0.7 x typical at ss_cold, 1.4 x at ff_hot).
+signoff sets .param cload and .param rz from the row (a run without them stops on the missing parameter).
+Figures: ib_ua, iota_ua (ota2 supply: stage one + stage two), ibias_ua (bias supply, IB included),
+itot_ua, verr_mv (OUT - INP at DC), dc_gain_db (|T| at 10 Hz), rz_ratio (Rz x Cc at this RZT over
+Rz x Cc at RZT = 00, from the AC voltages across Rz and Cc at 100 kHz), rzcc_ns; the post script
+benches/pm.py reads bufloop_t.dat from the run folder and prints pm_deg, fu_mhz, gain_db.
+```
+
+## benches/comp.sp
+
+comp: design bench of the StrongARM comparator with its 5-bit trim (signoff sim ... comp --corner ss_cold)
+
+```
+The comparator alone, loaded as in the converter: each input on a 1.1 pF cap_mim_m3_1 (the CDAC top
+plate) fed from VCM = 0.6 V through 500 ohm; CLKC, TRIM4..0 and HS through 50 ohm with 1 ns edges;
+Q into an adc_bridge (the controller's input) and 5 fF. CLKC runs at 16 MHz, 50 % duty, from a
+defined reset (CLKC low for the first 100 ns). Print step 0.113 ns, off the clock's breakpoints (a print
+time 1e-22 s from a breakpoint stops ngspice: timestep too small).
+Cycle k: CLKC rises at 100 ns + k * 62.5 ns. The differential input changes 26.25 ns before a rise,
+in the middle of the reset phase.
+  cycles 0-3    -10 mV, +0.23 mV, -0.23 mV, -10 mV: decision time at +-0.23 mV and Q held through reset
+  cycles 6-86   TRIM 16, HS 0, ramp -0.8 .. +0.8 mV      (0.02 mV a decision)
+  cycles 88-168 TRIM 17, ramp +0.9 .. +2.5 mV
+  cycles 170-250 TRIM 15, ramp -2.5 .. -0.9 mV
+  cycles 252-332 TRIM 16, HS 1, ramp -1.6 .. 0 mV
+  cycles 334-414 TRIM 0, ramp -36 .. -20 mV               (0.2 mV a decision)
+  cycles 416-496 TRIM 31, ramp +18 .. +34 mV
+  then CLKC stays low with both inputs at VCM: the idle current.
+A threshold is the ramp value halfway between the last decision Q = 0 and the first Q = 1 (the ramp
+rises); a ramp whose first decision is already 1, or that never flips, prints no figure.
+Prints: decide_ns (the worse of +0.23 mV and -0.23 mV, CLKC at VDDA/2 to Q at 90 % / 10 % of VDDA),
+q_hold, thr16_mv, thr17_mv, thr15_mv, thr16hs_mv, thr0_mv, thr31_mv, step_mv (TRIM 16 -> 17),
+step_lo_mv (15 -> 16), step_avg_mv ((thr31 - thr0) / 31), hs_mv (shift by HS at TRIM 16),
+idd_16m_ua (mean VDDA current clocked at 16 MHz), q_dec_fc (charge a decision), idd_conv_ua (at the
+converter's 5 decisions a microsecond), idd_off_na (CLKC low, inputs at 0.6 V).
+```
+
+## benches/startup.sp
+
+startup: bias start-up from a supply ramp and from a PD release (row bias_start)
+
+```
+The bias feeds its next stage, ota2 (IB into ota2's NMOS diode), with ota2 closed as the buffer on
+VREFBUF (3 pF decap + 0.7 pF of CDAC as one load). IB is read through a 0 V ammeter.
+
+Supply ramp: 0 -> {vdd} in 10 us with PD low. An on-chip regulator's soft start ramps in 10 us to
+1 ms; 10 us is the fast end of that range. The start-up kick follows the supply through the kick
+inverter and a MIM capacitor, so the ramp's speed sets when, not whether, the core starts.
+PD release: PD high at 12 us (everything asleep), low again at 15 us with the supply up,
+50 ohm source with 1 ns edges.
+
+Time to within 10 % of the final IB: the last crossing of abs(IB - IBfinal) = 0.1 IBfinal, with
+IBfinal the mean over the last 200 ns before each window's end.
+  t_ramp_us  from the end of the ramp (10 us); 0 when IB is already in band as the ramp ends
+  t_pd_us    from the PD release (15 us, 50 % of the edge)
+  start_us   the worse of the two
+Also: isleep_na, isleep_ref_na = mean supply current and magnitude of the VREFIN current while
+asleep (13 to 15 us).
+A final IB under 5 uA (the core never started; it runs at 14 to 28 uA over the corners) ends the
+run with no figure, as does a crossing that is never found.
+```
+
+## benches/wake.sp
+
+wake: the whole converter on transistors, two wakes in one run (DR6)
+
+```
+Input at level 8. Wake from sleep at 150 ns; WAKE dropped at 6.2 us, in the middle of the second
+frame (the converter finishes the frame and sleeps at ~7.2 us); 2 us asleep; wake again at 9.2 us.
+wake_us (benches/codes.py) = the worse of the two times from WAKE to the first VALID from which
+every code is within 2 LSB of the level's code: the bench times a correct code, not the counter.
+```
+
+## benches/power.sp
+
+power: analog supply power of the whole converter converting at 500 kS/s (typical, 1.8 V, 27 C)
+
+```
+Input at level 5. Wake at 150 ns; the mean VDDA current over the whole frame that follows the
+first VALID (VALID to VALID: the track, ten bit cycles, the buffer and the comparator).
+avdd_uw = vdd * mean I(VDDA). The controller's own power is the digital supply's (it runs in
+d_cosim); the bridges' drive of the leaf cells' input gates is counted there too.
+```
+
+## benches/pd.sp
+
+pd: power-down current of the whole converter (row at 85 C and 1.9 V, every corner)
+
+```
+Reset released at 100 ns, WAKE held low, the clock running: the converter sleeps with PD high.
+idd_ua = mean of I(VDDA) + I(VREFIN) over 1 us after 3 us asleep, from a transient (an operating
+point could hide a metastable latch).
+```
+
+## benches/gyrosar_tb.inc
+
+gyrosar_tb.inc: the bench around the whole converter, shared by dc, wake, power and pd.
+
+```
+The deck sets: vdiff (VINP - VINN, V), and tw1, tw2, tw3 (WAKE rises at tw1, falls at tw2,
+rises again at tw3; a time past the run's end leaves that edge out).
+Sources: inputs through 500 ohm, VREFIN through 1 kohm, CLK, WAKE and RST_N through 50 ohm with
+1 ns edges. Each output loaded by a logic input and its wire (10 fF).
+```
+
+## benches/levels.inc
+
+levels.inc: the eight DC levels of the dc, wake and power benches.
+
+```
+Level l (1..8) puts the input at the centre of code 64 + 128 (l - 1) + a(l), a = 1, 2, 4, 8, 16,
+32, 21, 42: the eight codes also differ in each of the low six bits, so a miswired or misweighted
+LSB-side plate shows (codes of the form 64 + 128 k alone leave bits 5..0 rejected every time).
+Sets tcode (the target code) and vdiff (VINP - VINN at its centre); needs level and vref.
+```
+## benches/dc.sp and benches/first.sp
+
+The first code after a wake, whole converter on transistors, controller in the loop: reset, wake at
+150 ns, WAIT, the offset trim, one frame. dc puts the input at one of the eight DC levels
+(benches/levels.inc); first at the centre of any code (`.param code`). Both save the DOUT and VALID
+waveforms (codes.dat), and node L of both halves with the trim nets TRIM4..TRIM0 (nodes.dat).
+benches/codes.py then prints:
+
+```
+code        the first code, read at the middle of the first VALID pulse
+err_lsb     |code - target|
+trim_code   TRIM4..TRIM0 at that VALID: the code the controller's trim search found (16 = none)
+l_min_v     the lowest voltage of either half's node L over the run
+l_max_v     the highest
+```
+
+The logic threshold is half the highest WAKE level seen (WAKE is driven from the supply). A missing
+or garbled file, a run with no VALID, or a header that is not the one expected prints no figure and
+exits with status 1.
+
+## benches/codes.py wake
+
+For the wake bench: wake_us is the worse of the two wakes' times from the WAKE rise to the first
+VALID from which every code up to the next wake is within 2 LSB of the target; a wake with no such
+VALID prints no figure and fails. codes_seen counts the codes of the run.
+
+## benches/cdac.sp
+
+Both halves of the split array as in the converter, each with its 12 bottom-plate switches, the
+shared phase generator bpph, the top switch and the two switches of node L (SL and PD), on one VCM
+from the vcm cell. Frame A tracks 0.9 / 0.3 V after a frame at 0.6 / 0.6 V; frame B samples
+0 / 1.2 V, then steps each P-side plate alone to VREF for 125 ns (B9 .. B0, then BD).
+
+```
+ron_top_kohm   top switch on-resistance, TOP at VCM, ST high
+trk_top_mv     worst |TOP - VCM| of the two halves when ST falls (frame A)
+trk_plate_mv   worst |plate - its sampled level| when ST falls: MSB side and BS against VIN,
+               LSB side and BD against VSSA (frame A)
+inj_mv         TOP_P step when ST falls (frame B): the top switch's charge
+step_msb_v     TOP step of the MSB plate (ideal VREF x 16/33 with no load on TOP)
+atten_pct      1 - step_msb_v / (VREF x 16/33): the load on TOP
+w8_lsb .. w0_lsb, wd_lsb   plate weights against the MSB (ideal 256 .. 1, 1)
+err_max_lsb    worst |w_k - 2^k| over B8 .. B0 and BD
+dnl_b5_lsb     w5 - (w4 + .. + w0) - 1: the code step at each 32-code boundary, less 1 LSB
+dnl_b9_lsb     the same at mid-scale
+lsbside_pct    (w4 + .. + w0 + wd) / 32 - 1: the LSB side's weight error (load on L)
+l_min_v, l_max_v   lowest and highest voltage of either node L over both frames
+```
+
+## benches/refsettle.sp
+
+The analog core less the comparator (refbuf with the real bias cell, vcm, bpph, both CDAC halves
+with their switches), driven by ideal logic: the MSB trial after a track at mid-scale, bit 8 after a
+rejected MSB, and the reset of every plate to the track state from code 1023. benches/settle.py
+reads VREFBUF 125 ns after each step, against its value at the operating point, and prints
+err_msb_lsb, err_b8_lsb, err_reset_lsb and err_lsb, the worst (1 LSB = 2.34 mV).
+
+## benches/bufregions.sp
+
+An operating point of bias and ota2 at unity gain with the vcm divider as the load; prints
+VDS - VDSAT of ota2's input pair, mirror, tail, M6 and M7 in mV. It reads device vectors, so it runs
+on the schematic only (`make bufloop-regions`, `--schematic`).
+
+## benches/pm.py
+
+The post script of bufloop. bufloop.sp writes bufloop_t.dat: a header line "frequency tre tim",
+then one line per frequency with the real and imaginary parts of the loop gain T = -v(out)/v(inn).
+
+```
+pm_deg    180 + phase of T at the unity-gain crossing
+fu_mhz    the unity-gain frequency
+gain_db   |T| at the lowest frequency, in dB
+```
+
+The crossing is interpolated linearly in (log f, dB); the phase is unwrapped from the lowest
+frequency, where it must lie within +-90 deg (negative feedback at DC), and interpolated in log f at
+the crossing. It prints no figure and exits non-zero on a missing or garbled file, on frequencies
+that do not rise, on a loop that is not negative feedback at DC, on no crossing, or on more than one
+crossing.
