@@ -1,27 +1,9 @@
 #!/usr/bin/env python3
-"""trim: command bench of the comparator's offset trim (rows comp_offset and comp_offset_raw).
-
-signoff runs it from the project's root, once for each corner and mismatch sample, with SIGNOFF_CORNER,
-SIGNOFF_VDD, SIGNOFF_SEED, SIGNOFF_DIR (the work folder), SIGNOFF_HEADER (models, corner, temperature,
-seed, .param vdd/vref, mismatch on) and SIGNOFF_NETLIST (the cells' netlists) set. Two decks, written
-out from the templates benches/trim_raw.sp and benches/trim_ctrl.sp, both with the same header and seed
-and comp instantiated first and identically, so that both draw the same mismatch sample:
-  1. comp at TRIM = 16, HS = 0 from 50-ohm sources, CLKC from a 16 MHz bench clock, and a slow
-     differential ramp on the inputs (-30 .. +30 mV, 0.25 mV a decision): the raw threshold;
-  2. the same comp and loads driven by the controller rtl/sar_ctrl.sv through d_cosim: wake, wait, the
-     trim search with the inputs on VCM, then conversion frames while the input ramps -4 .. +4 mV
-     (0.16 mV a decision): the residual threshold at the code the controller found, HS off.
-Both decks drive the inputs through 500 ohm onto 1.1 pF MIM loads, as the converter's top switches hold
-the top plates on VCM during its trim; the residual here is therefore read with driven inputs, not with
-the floating top plates of a conversion, whose kickback is seen only by the whole-circuit benches.
-A threshold is where the strobed Q flips on the rising ramp (threshold()): each decision is Q just
-before CLKC falls, against the ramp's value when CLKC rose.
-Prints raw_offset_mv (signed), offset_mv (abs of the residual), residual_mv, trim_code, and the delvto of
-XM1 and XM2 (the input pair) from each deck, which must agree. Exits non-zero when a simulation fails,
-a file is missing or garbled, or a threshold can't be read.
-"""
+"""Comparator offset trim bench."""
+# usage: signoff runs it from the project's root once for each corner and sample (SIGNOFF_* set)
 import bisect
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -34,12 +16,17 @@ ROOT = HERE.parent
 VVP = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
 
 TCLK = 62.5e-9          # bench and controller clock period
-T_FIRST = 100e-9        # deck 1: first CLKC rise
-RAW_VA, RAW_VB, RAW_N = -30e-3, 30e-3, 240        # deck 1 ramp and its number of steps
-CTL_TR0, CTL_TEND = 4.0e-6, 14.0e-6                # deck 2 ramp window (the search ends by ~3.3 us)
-CTL_VA, CTL_VB = -4e-3, 4e-3
+T_FALL0 = 131.25e-9     # trim_raw: first CLKC fall (mid-edge)
+NWARM = 2               # trim_raw: warm-up decisions before the bisection (the deck's HOLD)
+SPAN = 30e-3            # bisection range: -SPAN .. +SPAN around 0
+NSTEP = 11              # bisection decisions: final bracket 2 * SPAN / 2**NSTEP = 0.029 mV
+CHECK = 0.1e-3          # two check decisions, at the threshold found + CHECK and - CHECK
+TOL = 0.06e-3           # widest bracket accepted (lowest 1 minus highest 0, either sign)
+WIN_US = 0.01           # each move takes 10 ns (the decks' window)
+TSTEP, TMAX = "0.113n", "2n"
+CTL_TSTOP = 8e-6        # trim_ctrl: bound; the run stops after the last check (near 5.9 us)
 STROBE_BEFORE_FALL = 1e-9
-NGSPICE_TIMEOUT = 3600
+NGSPICE_TIMEOUT = 1800
 
 
 class BenchError(Exception):
@@ -47,8 +34,8 @@ class BenchError(Exception):
 
 
 def read_wave(path, names):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames): a header line, then one row of
-    floats for each time point. Returns a dict name -> list; 'time' is the first column."""
+    """Rows of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict name -> list,
+    'time' first."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
@@ -93,9 +80,9 @@ def value_at(t, v, x):
 
 
 def strobes(w, vdd, t_from=0.0, t_to=float("inf")):
-    """Decisions of the comparator: for each CLKC rise in [t_from, t_to] followed by a fall, Q just
-    before the fall (1 above VDDA/2) against the differential input when CLKC rose.
-    Returns (times of the rises, inputs, decisions)."""
+    """Decisions: for each CLKC rise in [t_from, t_to] followed by a fall, Q just before the fall
+    (1 above VDDA/2) against the differential input at the rise. Returns (rise times, inputs,
+    decisions)."""
     t, ck, q, dif = w["time"], w["v(clkc)"], w["v(q)"], w["v(dif)"]
     rises = crossings(t, ck, vdd / 2, True)
     falls = crossings(t, ck, vdd / 2, False)
@@ -113,23 +100,74 @@ def strobes(w, vdd, t_from=0.0, t_to=float("inf")):
     return tr, vin, dec
 
 
-def threshold(vin, dec):
-    """Threshold of a comparator from decisions on a rising input ramp: the mean of the midpoints
-    between neighbouring inputs where the decision changes (one for a clean flip; a few when the
-    decisions chatter near the threshold). The ramp must start below the threshold (first decision 0)
-    and end above it (last decision 1)."""
+def bisect_threshold(vin, dec, tol=TOL):
+    """Threshold from decisions at any inputs: halfway between the highest input decided 0 and the
+    lowest decided 1. Both must exist, and they must lie within tol of each other (a wider gap is a
+    search that did not close, a wider overlap decisions that contradict each other)."""
     if len(vin) != len(dec) or len(vin) < 2:
         raise BenchError("threshold: fewer than two decisions")
     if any(d not in (0, 1) for d in dec):
         raise BenchError("threshold: a decision is neither 0 nor 1")
-    if any(b <= a for a, b in zip(vin, vin[1:])):
-        raise BenchError("threshold: the input does not rise from one decision to the next")
-    if dec[0] != 0:
-        raise BenchError("threshold: the first decision is already 1 (the ramp starts above it)")
-    if dec[-1] != 1:
-        raise BenchError("threshold: the last decision is still 0 (the ramp ends below it)")
-    mids = [(vin[i - 1] + vin[i]) / 2 for i in range(1, len(dec)) if dec[i] != dec[i - 1]]
-    return sum(mids) / len(mids)
+    lo = [v for v, d in zip(vin, dec) if d == 0]
+    hi = [v for v, d in zip(vin, dec) if d == 1]
+    if not lo:
+        raise BenchError(f"threshold: every decision is 1, down to {min(vin) * 1e3:.3f} mV")
+    if not hi:
+        raise BenchError(f"threshold: every decision is 0, up to {max(vin) * 1e3:.3f} mV")
+    a, b = max(lo), min(hi)
+    if abs(b - a) > tol:
+        what = "apart" if b > a else "overlap"
+        raise BenchError(f"threshold: highest 0 at {a * 1e3:.4f} mV, lowest 1 at {b * 1e3:.4f} mV, "
+                         f"{abs(b - a) * 1e3:.4f} mV {what} (at most {tol * 1e3:.3f})")
+    return (a + b) / 2
+
+
+def bisection(w, vdd, t_from=0.0, nstep=NSTEP, check=CHECK, tol=TOL):
+    """Threshold from the decisions from t_from on: nstep bisection decisions, then the two checks,
+    1 at check above the threshold found and 0 at check below it."""
+    _, vin, dec = strobes(w, vdd, t_from)
+    if len(dec) != nstep + 2:
+        raise BenchError(f"bisection: {len(dec)} decisions, {nstep + 2} expected")
+    thr = bisect_threshold(vin[:nstep], dec[:nstep], tol)
+    for x, d, want in ((vin[nstep], dec[nstep], 1), (vin[nstep + 1], dec[nstep + 1], 0)):
+        off = x - thr
+        if abs(abs(off) - check) > 0.1 * check or (off > 0) != (want == 1):
+            raise BenchError(f"bisection: a check at {x * 1e3:.4f} mV, {thr * 1e3:.4f} mV found, "
+                             f"{'+' if want else '-'}{check * 1e3:.3f} mV expected")
+        if d != want:
+            raise BenchError(f"bisection: decision {d} at {x * 1e3:.4f} mV, {off * 1e3:+.4f} mV from "
+                             f"the threshold found ({thr * 1e3:.4f} mV)")
+    return thr
+
+
+def search_code(w, vdd):
+    """The controller's trim code after its search: HS must rise (the search) and fall again (the
+    first frame), and TRIM must hold one code from HS's fall to the end."""
+    t, hs = w["time"], w["v(hs)"]
+    up = crossings(t, hs, vdd / 2, True)
+    down = crossings(t, hs, vdd / 2, False)
+    if len(up) != 1 or len(down) != 1 or down[0] < up[0]:
+        raise BenchError(f"trim_ctrl: HS rises at {up} and falls at {down}, one search expected")
+    codes = set()
+    for i, x in enumerate(t):
+        if x < down[0] + 2e-9:
+            continue
+        bits = [w[f"v(trim{k})"][i] for k in range(5)]
+        if any(0.1 * vdd < b < 0.9 * vdd for b in bits):
+            raise BenchError(f"trim_ctrl: a TRIM line between levels at {x:.4g} s")
+        codes.add(sum(1 << k for k, b in enumerate(bits) if b > vdd / 2))
+    if len(codes) != 1:
+        raise BenchError(f"trim_ctrl: TRIM after the search: {sorted(codes)}, one code expected")
+    return codes.pop(), down[0]
+
+
+def held_at_zero(t, dif, t_end, tol=1e-6):
+    """The differential input stays at 0 (both inputs on VCM) up to t_end, through the search."""
+    moved = max((abs(v) for x, v in zip(t, dif) if x <= t_end), default=None)
+    if moved is None:
+        raise BenchError("trim_ctrl: no input before the search ended")
+    if moved > tol:
+        raise BenchError(f"trim_ctrl: the input moved by {moved * 1e3:.4f} mV before the search ended")
 
 
 def fill(template, fields):
@@ -142,8 +180,15 @@ def fill(template, fields):
     return text
 
 
-def run_ngspice(deck, workdir, tstop, out):
+def child_cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def run_ngspice(deck, workdir, out, stops=False):
     log = deck.with_suffix(".log")
+    print(f"trim: ngspice {deck.name}", file=sys.stderr, flush=True)
+    cpu0 = child_cpu()
     try:
         with open(log, "w") as f:
             rc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=f,
@@ -151,6 +196,12 @@ def run_ngspice(deck, workdir, tstop, out):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck.name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
     text = log.read_text(errors="replace")
+    if stops:
+        # the run ends on its stop condition
+        if not re.search(r"condition met: stop +when", text):
+            raise BenchError(f"{deck.name}: the run did not reach its stop condition; see {log}")
+        text = re.sub(r"^doAnalyses: pause requested$", "", text, flags=re.M)
+    print(f"trim: {deck.name} done, {child_cpu() - cpu0:.1f} CPU-s", file=sys.stderr, flush=True)
     if rc != 0:
         raise BenchError(f"{deck.name}: ngspice exit code {rc}; see {log}")
     for bad in ("aborted", "Timestep too small", "doAnalyses", "fatal", "Error on line"):
@@ -182,50 +233,33 @@ def main():
         raise BenchError(f"{VVP}: no such file (make rtl)")
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+              "TSTEP": TSTEP, "TMAX": TMAX, "NSTEP": NSTEP, "S0": f"{SPAN / 2 / WIN_US:.9g}",
+              "C0": f"{CHECK / WIN_US:.9g}", "SPAN": f"{SPAN * 1e3:g}m", "CHECK": f"{CHECK * 1e3:g}m"}
+    names = ["v(clkc)", "v(q)", "v(dif)"]
 
-    # deck 1: raw threshold at TRIM 16, HS 0
-    t_end = T_FIRST + RAW_N * TCLK
+    # raw threshold: TRIM 16, HS 0, bench clock
+    ndec = NSTEP + 2
+    nclk = NWARM + ndec
     raw_deck = work / "trim_raw.sp"
-    raw_deck.write_text(fill(HERE / "trim_raw.sp", {
-        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
-        "VA": f"{RAW_VA:g}", "VB": f"{RAW_VB:g}", "TEND": f"{t_end:.6g}",
-        "NCLK": RAW_N + 1, "TSTOP": f"{t_end + 50e-9:.6g}", "OUT": "trim_raw.dat"}))
-    d_raw = run_ngspice(raw_deck, work, t_end + 50e-9, "trim_raw.dat")
-    w = read_wave(work / "trim_raw.dat", ["v(clkc)", "v(q)", "v(dif)"])
-    if w["time"][-1] < t_end:
-        raise BenchError("trim_raw.dat ends before the ramp")
-    _, vin, dec = strobes(w, vdd)
-    if len(dec) < RAW_N:
-        raise BenchError(f"trim_raw: {len(dec)} decisions, {RAW_N + 1} expected")
-    raw = threshold(vin, dec)
+    raw_deck.write_text(fill(HERE / "trim_raw.sp", dict(
+        common, NCLK=nclk, TSTOP=f"{(T_FALL0 + (nclk - 1) * TCLK + 5e-9) * 1e9:.4f}n",
+        OUT="trim_raw.dat")))
+    d_raw = run_ngspice(raw_deck, work, "trim_raw.dat")
+    raw = bisection(read_wave(work / "trim_raw.dat", names), vdd, t_from=T_FALL0 + (NWARM - 1) * TCLK)
+    print(f"trim: raw threshold {raw * 1e3:.4f} mV", file=sys.stderr, flush=True)
 
-    # deck 2: the controller's search, then the residual in conversion frames
-    tstop = CTL_TEND + 100e-9
+    # the controller's search with the inputs on VCM, then the trimmed threshold in its frames
     ctl_deck = work / "trim_ctrl.sp"
-    ctl_deck.write_text(fill(HERE / "trim_ctrl.sp", {
-        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "VVP": VVP,
-        "VA": f"{CTL_VA:g}", "VB": f"{CTL_VB:g}", "TR0": f"{CTL_TR0:.6g}",
-        "TR0P": f"{CTL_TR0 + 1e-9:.6g}", "TEND": f"{CTL_TEND:.6g}", "TSTOP": f"{tstop:.6g}",
-        "OUT": "trim_ctrl.dat"}))
-    d_ctl = run_ngspice(ctl_deck, work, tstop, "trim_ctrl.dat")
-    names = ["v(clkc)", "v(q)", "v(dif)", "v(hs)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)",
-             "v(trim0)"]
-    w = read_wave(work / "trim_ctrl.dat", names)
-    if w["time"][-1] < CTL_TEND:
-        raise BenchError("trim_ctrl.dat ends before the ramp")
-    tr, vin, dec = strobes(w, vdd, t_from=CTL_TR0 + 2e-9, t_to=CTL_TEND)
-    if len(dec) < 40:
-        raise BenchError(f"trim_ctrl: {len(dec)} decisions in the ramp, at least 40 expected")
-    codes = set()
-    for x in tr:
-        if value_at(w["time"], w["v(hs)"], x) > vdd / 2:
-            raise BenchError(f"trim_ctrl: HS still high at {x:.4g} s, in a conversion frame")
-        bits = [value_at(w["time"], w[f"v(trim{k})"], x) > vdd / 2 for k in range(5)]
-        codes.add(sum(1 << k for k, b in enumerate(bits) if b))
-    if len(codes) != 1:
-        raise BenchError(f"trim_ctrl: the trim code changes during the frames: {sorted(codes)}")
-    code = codes.pop()
-    res = threshold(vin, dec)
+    ctl_deck.write_text(fill(HERE / "trim_ctrl.sp", dict(
+        common, VVP=VVP, TSTOP=f"{CTL_TSTOP:.6g}", NSTOP=f"{ndec - 0.5:g}", OUT="trim_ctrl.dat")))
+    d_ctl = run_ngspice(ctl_deck, work, "trim_ctrl.dat", stops=True)
+    w = read_wave(work / "trim_ctrl.dat", names + ["v(hs)"] + [f"v(trim{k})" for k in range(4, -1, -1)]
+                  + ["v(ndec)"])
+    code, t_end = search_code(w, vdd)
+    held_at_zero(w["time"], w["v(dif)"], t_end)
+    print(f"trim: search ended at {t_end * 1e6:.3f} us on code {code}", file=sys.stderr, flush=True)
+    res = bisection(w, vdd, t_from=t_end)
 
     # both decks must hold the same mismatch sample
     for k in d_raw:

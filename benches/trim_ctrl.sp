@@ -1,16 +1,4 @@
-* trim_ctrl: comp trimmed by the product's controller, then its residual threshold, one mismatch sample.
-* Deck template of benches/trim.py, which fills the @...@ fields; it draws the same mismatch sample
-* as trim_raw.sp: the same header and seed, comp instantiated first and identically, then the same
-* loads in the same order, and no other part with random parameters.
-* rtl/sar_ctrl.sv runs in Icarus through d_cosim (build/rtl/sar_ctrl.vvp from `make rtl`), as in the
-* converter: ins {clk, rst_n, wake, comp}, outs {pd, samp, st, dp[9:0], clkc, trim[4:0], hs, dout[9:0],
-* valid}; CLKC, TRIM4..0 and HS reach the comparator through dac_bridges (0 / VDDA, 1 ns edges).
-* CLK 16 MHz, RST_N released at 100 ns, WAKE up at 200 ns, all through 50 ohm with 1 ns edges. The print
-* step 0.113 ns keeps the print times off the clock's breakpoints (with 0.1 ns the print time at the
-* 32nd clock edge fell 1e-22 s from the breakpoint and ngspice stopped: timestep too small).
-* The comparator's inputs sit at VCM through the wait and the trim search (the differential source is 0;
-* ST is held and SAMP low in the controller), then conversion frames run while the differential input
-* ramps @VA@ .. @VB@ V from @TR0@ to @TEND@.
+* trim_ctrl: comp trimmed by the controller
 .include @HEADER@
 .include @NETLIST@
 
@@ -22,13 +10,14 @@ cq q 0 5f
 aq [q] [d_q] qbridge
 .model qbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 
+* inputs: VCM +- dif/2 through 500 ohm onto the top-plate loads
 vcm cm 0 0.6
-vdif dif 0 pwl(0 0 @TR0@ 0 @TR0P@ @VA@ @TEND@ @VB@)
 epp pp cm dif 0 0.5
 enn nn cm dif 0 -0.5
 rsp pp inp 500
 rsn nn inn 500
 
+* CLK 16 MHz, RST_N, WAKE through 50 ohm; the controller drives CLKC, TRIM and HS
 vclk clks 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
@@ -46,17 +35,53 @@ adac [d_clkc d_t4 d_t3 d_t2 d_t1 d_t0 d_hs] [clkc trim4 trim3 trim2 trim1 trim0 
 .model outbridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 + input_load=1f)
 
+* bisection (as in trim_raw.sp): 3.2 to 13.2 ns after each CLKC fall with HS low for 100 ns (not
+* after the search's last vote), dif moves by the step of decision n, @SPAN@ / 2^(n+1), down after
+* Q = 1; the checks add @CHECK@ with the last step and -2 * @CHECK@ after the next decision
+abis [clkc hs] [b_ck b_hs] bisbridge
+.model bisbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+ab3 b_ck b_ck3 bisd3
+ab13 b_ck b_ck13 bisd13
+.model bisd3 d_buffer(rise_delay=3n fall_delay=3n input_load=1f)
+.model bisd13 d_buffer(rise_delay=13.1n fall_delay=13.1n input_load=1f)
+ahd b_hs b_hsd bisdhs
+.model bisdhs d_buffer(rise_delay=0.1n fall_delay=100n input_load=1f)
+an3 b_ck3 b_nck3 bisinv
+anh b_hsd b_nhs bisinv
+.model bisinv d_inverter(rise_delay=0.1n fall_delay=0.1n input_load=1f)
+awin [b_nck3 b_ck13 b_nhs] b_win bisand
+.model bisand d_and(rise_delay=0.1n fall_delay=0.1n input_load=1f)
+anw b_win b_nwin bisinv
+apu b_one bispu
+.model bispu d_pullup(load=1f)
+ac0 b_one b_nwin null null b_c0 b_c0n bistff
+ac1 b_one b_c0n null null b_c1 b_c1n bistff
+ac2 b_one b_c1n null null b_c2 b_c2n bistff
+ac3 b_one b_c2n null null b_c3 b_c3n bistff
+ac4 b_one b_c3n null null b_c4 b_c4n bistff
+.model bistff d_tff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=0.1n fall_delay=0.1n
++ t_load=1f clk_load=1f set_load=1f reset_load=1f)
+abd [b_win b_c0 b_c1 b_c2 b_c3 b_c4] [win c0 c1 c2 c3 c4] bisdac
+.model bisdac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=0.1n t_fall=0.1n input_load=1f)
+bn ndec 0 v = v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3) + 16 * v(c4)
+bstep 0 dif i = 1m * v(win) * ((v(ndec) < @NSTEP@ - 0.5 ? @S0@ * pow(2, -v(ndec)) : 0)
++ * (v(q) > v(vdda) / 2 ? -1 : 1) + (abs(v(ndec) - @NSTEP@ + 1) < 0.5 ? @C0@ : 0)
++ + (abs(v(ndec) - @NSTEP@) < 0.5 ? -2 * @C0@ : 0))
+cdif dif 0 1n
+rdif dif 0 1e12
+
 .option method=gear reltol=1e-4 abstol=1e-13
 
 .control
-save v(clkc) v(q) v(dif) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 0.113n @TSTOP@
+set wr_singlescale
+set wr_vecnames
+save v(clkc) v(q) v(dif) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ndec)
+stop when v(ndec) > @NSTOP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let d1 = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let d2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
 echo "delvto_m1 = $&d1"
 echo "delvto_m2 = $&d2"
-set wr_singlescale
-set wr_vecnames
-wrdata @OUT@ v(clkc) v(q) v(dif) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata @OUT@ v(clkc) v(q) v(dif) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ndec)
 .endc
 .end

@@ -1,13 +1,4 @@
-* trim_raw: the raw threshold of comp (TRIM = 16, HS = 0) for one mismatch sample.
-* Deck template of benches/trim.py, which fills the @...@ fields; it draws the same mismatch sample
-* as trim_ctrl.sp: the same header and seed, comp instantiated first and identically, then the same
-* loads in the same order, and no other part with random parameters.
-* Inputs: VCM = 0.6 V +- half the differential ramp, 500 ohm, a 1.1 pF cap_mim_m3_1 on each input
-* (the CDAC top plate). CLKC 16 MHz, TRIM4..0 and HS static, all through 50 ohm with 1 ns edges.
-* Q into an adc_bridge (the controller's input) and 5 fF. The print step 0.113 ns keeps the print times
-* off the clock's breakpoints (with 0.1 ns one of them fell 1e-22 s from a breakpoint and ngspice
-* stopped: timestep too small). The ramp @VA@ .. @VB@ V rises linearly
-* from the first CLKC rise (100 ns) to the last one.
+* trim_raw: raw threshold of comp by bisection
 .include @HEADER@
 .include @NETLIST@
 
@@ -19,13 +10,14 @@ cq q 0 5f
 aq [q] [dq] qbridge
 .model qbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 
+* inputs: VCM +- dif/2 through 500 ohm onto the top-plate loads
 vcm cm 0 0.6
-vdif dif 0 pwl(0 @VA@ 100n @VA@ @TEND@ @VB@)
 epp pp cm dif 0 0.5
 enn nn cm dif 0 -0.5
 rsp pp inp 500
 rsn nn inn 500
 
+* CLKC 16 MHz from 100 ns (two warm-up decisions first), TRIM 16 and HS 0, through 50 ohm
 vck ck 0 pulse(0 {vdd} 99.5n 1n 1n 30.25n 62.5n @NCLK@)
 rck ck clkc 50
 vt4 t4s 0 {vdd}
@@ -41,17 +33,54 @@ rt1 t1s trim1 50
 rt0 t0s trim0 50
 rhs hss hs 50
 
+* bisection (as in trim_ctrl.sp, HOLD for HS): 3.2 to 13.2 ns after each CLKC fall with HOLD low for
+* 100 ns, dif moves by the step of decision n, @SPAN@ / 2^(n+1), down after Q = 1; the checks add
+* @CHECK@ with the last step and -2 * @CHECK@ after the next decision. HOLD keeps the first two
+* decisions out (the first one after the operating point can differ from the next ones)
+vhold hold 0 pwl(0 {vdd} 140n {vdd} 141n 0)
+abis [clkc hold] [b_ck b_hs] bisbridge
+.model bisbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+ab3 b_ck b_ck3 bisd3
+ab13 b_ck b_ck13 bisd13
+.model bisd3 d_buffer(rise_delay=3n fall_delay=3n input_load=1f)
+.model bisd13 d_buffer(rise_delay=13.1n fall_delay=13.1n input_load=1f)
+ahd b_hs b_hsd bisdhs
+.model bisdhs d_buffer(rise_delay=0.1n fall_delay=100n input_load=1f)
+an3 b_ck3 b_nck3 bisinv
+anh b_hsd b_nhs bisinv
+.model bisinv d_inverter(rise_delay=0.1n fall_delay=0.1n input_load=1f)
+awin [b_nck3 b_ck13 b_nhs] b_win bisand
+.model bisand d_and(rise_delay=0.1n fall_delay=0.1n input_load=1f)
+anw b_win b_nwin bisinv
+apu b_one bispu
+.model bispu d_pullup(load=1f)
+ac0 b_one b_nwin null null b_c0 b_c0n bistff
+ac1 b_one b_c0n null null b_c1 b_c1n bistff
+ac2 b_one b_c1n null null b_c2 b_c2n bistff
+ac3 b_one b_c2n null null b_c3 b_c3n bistff
+ac4 b_one b_c3n null null b_c4 b_c4n bistff
+.model bistff d_tff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=0.1n fall_delay=0.1n
++ t_load=1f clk_load=1f set_load=1f reset_load=1f)
+abd [b_win b_c0 b_c1 b_c2 b_c3 b_c4] [win c0 c1 c2 c3 c4] bisdac
+.model bisdac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=0.1n t_fall=0.1n input_load=1f)
+bn ndec 0 v = v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3) + 16 * v(c4)
+bstep 0 dif i = 1m * v(win) * ((v(ndec) < @NSTEP@ - 0.5 ? @S0@ * pow(2, -v(ndec)) : 0)
++ * (v(q) > v(vdda) / 2 ? -1 : 1) + (abs(v(ndec) - @NSTEP@ + 1) < 0.5 ? @C0@ : 0)
++ + (abs(v(ndec) - @NSTEP@) < 0.5 ? -2 * @C0@ : 0))
+cdif dif 0 1n
+rdif dif 0 1e12
+
 .option method=gear reltol=1e-4 abstol=1e-13
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(clkc) v(q) v(dif)
-tran 0.113n @TSTOP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let d1 = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let d2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
 echo "delvto_m1 = $&d1"
 echo "delvto_m2 = $&d2"
-set wr_singlescale
-set wr_vecnames
 wrdata @OUT@ v(clkc) v(q) v(dif)
 .endc
 .end

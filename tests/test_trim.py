@@ -1,6 +1,5 @@
-"""Tests of the threshold finder of benches/trim.py (python3 -m unittest tests.test_trim).
-Inputs in tests/cases/trim_*.dat, written by tests/cases/trim_make.py: a 16 MHz clocked comparator on a
--2 .. +2 mV ramp in 0.04 mV steps, with known flips."""
+"""Tests of benches/trim.py."""
+# usage: python3 -m unittest tests.test_trim (inputs from tests/cases/trim_make.py)
 import importlib.util
 import unittest
 from pathlib import Path
@@ -11,68 +10,123 @@ _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / 
 trim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim)
 
-NAMES = ["v(clkc)", "v(q)", "v(dif)"]
+WAVE = ["v(clkc)", "v(q)", "v(dif)"]
+CTRL = ["v(hs)"] + [f"v(trim{k})" for k in range(4, -1, -1)]
 VDD = 1.8
 
 
 def threshold_of(case):
-    w = trim.read_wave(CASES / case, NAMES)
-    _, vin, dec = trim.strobes(w, VDD)
-    return trim.threshold(vin, dec), len(dec)
+    return trim.bisection(trim.read_wave(CASES / case, WAVE), VDD)
 
 
-class KnownAnswers(unittest.TestCase):
-    def test_positive_flip(self):
-        # flip above +0.734 mV: midpoint of 0.72 and 0.76 mV. A factor of 2, a swapped sign or a
-        # decision read one clock early or late (0.04 mV) all miss the 0.01 mV window.
-        thr, n = threshold_of("trim_known.dat")
-        self.assertEqual(n, 101)
-        self.assertAlmostEqual(thr * 1e3, 0.74, delta=0.01)
+class Bisection(unittest.TestCase):
+    def test_positive(self):
+        # +2.80 mV: a factor of 2, a swapped sign or a decision paired with the wrong input all miss
+        self.assertAlmostEqual(threshold_of("trim_bisect_pos.dat") * 1e3, 2.80, delta=0.015)
 
-    def test_negative_flip(self):
-        thr, _ = threshold_of("trim_known_neg.dat")
-        self.assertAlmostEqual(thr * 1e3, -1.38, delta=0.01)
+    def test_negative(self):
+        self.assertAlmostEqual(threshold_of("trim_bisect_neg.dat") * 1e3, -11.30, delta=0.015)
 
-    def test_chatter_is_averaged(self):
-        # decisions 0 1 0 1 at 0.40 .. 0.52 mV: midpoints 0.42, 0.46, 0.50
-        thr, _ = threshold_of("trim_chatter.dat")
-        self.assertAlmostEqual(thr * 1e3, 0.46, delta=0.01)
+    def test_history_within_tolerance(self):
+        # threshold 0.60 mV, moved 0.015 mV by the previous decision
+        self.assertAlmostEqual(threshold_of("trim_bisect_history.dat") * 1e3, 0.60, delta=0.03)
 
-    def test_threshold_on_lists(self):
-        vin = [-0.3, -0.1, 0.1, 0.3]
-        self.assertAlmostEqual(trim.threshold(vin, [0, 0, 1, 1]), 0.0)
-        self.assertAlmostEqual(trim.threshold(vin, [0, 1, 1, 1]), -0.2)
-        self.assertAlmostEqual(trim.threshold(vin, [0, 0, 0, 1]), 0.2)
+    def test_bracket_in_any_order(self):
+        vin = [0.0, 15e-3, 7.5e-3, 0.9e-3, 0.93e-3]
+        dec = [0, 1, 1, 0, 1]
+        self.assertAlmostEqual(trim.bisect_threshold(vin, dec) * 1e3, 0.915, delta=1e-9)
+        self.assertAlmostEqual(trim.bisect_threshold(vin[::-1], dec[::-1]) * 1e3, 0.915, delta=1e-9)
+
+    def test_small_overlap_accepted(self):
+        # 1 at 0.90 mV and 0 at 0.92 mV: 0.02 mV of overlap, the midpoint 0.91 mV
+        thr = trim.bisect_threshold([0.0, 0.90e-3, 0.92e-3, 2e-3], [0, 1, 0, 1])
+        self.assertAlmostEqual(thr * 1e3, 0.91, delta=1e-9)
+
+    def test_starts_after_the_search(self):
+        # five decisions before 100 ns + 5 clocks belong to the search, and are left out
+        w = trim.read_wave(CASES / "trim_bisect_late.dat", WAVE)
+        thr = trim.bisection(w, VDD, t_from=100e-9 + 5 * 62.5e-9 - 10e-9)
+        self.assertAlmostEqual(thr * 1e3, 2.80, delta=0.015)
+        with self.assertRaises(trim.BenchError):
+            trim.bisection(w, VDD)
 
 
-class MustFail(unittest.TestCase):
+class BisectionMustFail(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(trim.BenchError):
-            trim.read_wave(CASES / "trim_no_such_file.dat", NAMES)
+            trim.read_wave(CASES / "trim_no_such_file.dat", WAVE)
 
     def test_garbled_file(self):
         with self.assertRaises(trim.BenchError):
-            trim.read_wave(CASES / "trim_garbled.dat", NAMES)
+            trim.read_wave(CASES / "trim_bisect_garbled.dat", WAVE)
 
     def test_wrong_columns(self):
         with self.assertRaises(trim.BenchError):
-            trim.read_wave(CASES / "trim_known.dat", ["v(clkc)", "v(q)", "v(dif)", "v(hs)"])
+            trim.read_wave(CASES / "trim_bisect_pos.dat", WAVE + ["v(hs)"])
 
-    def test_no_flip(self):
+    def test_one_wrong_decision(self):
+        # a 1 at 1.875 mV under a 2.80 mV threshold: the search closes near 1.875 mV, the check
+        # above it decides 0
         with self.assertRaises(trim.BenchError):
-            threshold_of("trim_noflip.dat")
+            threshold_of("trim_bisect_wrong.dat")
 
-    def test_starts_above(self):
+    def test_above_span(self):
         with self.assertRaises(trim.BenchError):
-            threshold_of("trim_above.dat")
+            threshold_of("trim_bisect_above.dat")
 
-    def test_falling_input(self):
+    def test_below_span(self):
         with self.assertRaises(trim.BenchError):
-            trim.threshold([0.3, 0.1, -0.1], [0, 1, 1])
+            threshold_of("trim_bisect_below.dat")
 
     def test_too_few_decisions(self):
         with self.assertRaises(trim.BenchError):
-            trim.threshold([0.1], [1])
+            threshold_of("trim_bisect_short.dat")
+
+    def test_no_checks(self):
+        with self.assertRaises(trim.BenchError):
+            threshold_of("trim_bisect_nocheck.dat")
+
+    def test_gap_too_wide(self):
+        with self.assertRaises(trim.BenchError):
+            trim.bisect_threshold([0.0, 0.9e-3, 1.0e-3], [0, 0, 1])
+
+    def test_overlap_too_wide(self):
+        with self.assertRaises(trim.BenchError):
+            trim.bisect_threshold([0.0, 0.9e-3, 1.0e-3, 2e-3], [0, 1, 0, 1])
+
+    def test_all_one(self):
+        with self.assertRaises(trim.BenchError):
+            trim.bisect_threshold([0.1e-3, 0.2e-3], [1, 1])
+
+
+class SearchCode(unittest.TestCase):
+    def test_code(self):
+        # 13 = 01101: bits read in the wrong order give 22
+        code, t_end = trim.search_code(trim.read_wave(CASES / "trim_ctrl_13.dat", CTRL), VDD)
+        self.assertEqual(code, 13)
+        self.assertAlmostEqual(t_end * 1e6, 3.21, delta=0.01)
+
+    def test_hs_never_falls(self):
+        with self.assertRaises(trim.BenchError):
+            trim.search_code(trim.read_wave(CASES / "trim_ctrl_nofall.dat", CTRL), VDD)
+
+    def test_code_moves(self):
+        with self.assertRaises(trim.BenchError):
+            trim.search_code(trim.read_wave(CASES / "trim_ctrl_moves.dat", CTRL), VDD)
+
+    def test_garbled(self):
+        with self.assertRaises(trim.BenchError):
+            trim.read_wave(CASES / "trim_ctrl_garbled.dat", CTRL)
+
+    def test_input_held(self):
+        t = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+        trim.held_at_zero(t, [0.0, 0.0, 2e-7, 0.0, 15e-3], 3e-6)
+        with self.assertRaises(trim.BenchError):
+            trim.held_at_zero(t, [0.0, 0.0, -2e-6, 0.0, 15e-3], 3e-6)
+        with self.assertRaises(trim.BenchError):
+            trim.held_at_zero(t, [0.0, 0.0, 2e-6, 0.0, 15e-3], 3e-6)
+        with self.assertRaises(trim.BenchError):
+            trim.held_at_zero(t, [0.0] * 5, -1.0)
 
 
 if __name__ == "__main__":
