@@ -1,11 +1,13 @@
 # ota2 layout rows
 
 # device cells (sizes of xschem/ota2.sch, split into the fingers drawn)
-fetcell ota2_nin  sky130_fd_pr__nfet_01v8     2.5 2
+fetcell ota2_nin  sky130_fd_pr__nfet_01v8     3   2.4
 fetcell ota2_nmir sky130_fd_pr__nfet_01v8     4   2
 fetcell ota2_nsw  sky130_fd_pr__nfet_01v8     1   0.15
 fetcell ota2_ninv sky130_fd_pr__nfet_01v8     0.5 0.15
-fetcell ota2_pmir sky130_fd_pr__pfet_01v8_lvt 6   1
+fetcell ota2_pmir sky130_fd_pr__pfet_01v8_lvt 6   2.5
+fetcell ota2_pm4  sky130_fd_pr__pfet_01v8_lvt 6.1 2.5
+fetcell ota2_pm6  sky130_fd_pr__pfet_01v8_lvt 6   1
 fetcell ota2_psw  sky130_fd_pr__pfet_01v8     1   0.35
 fetcell ota2_pps  sky130_fd_pr__pfet_01v8     5   0.35 20
 fetcell ota2_pts  sky130_fd_pr__pfet_01v8_lvt 5   0.35 2
@@ -88,17 +90,19 @@ set y [fetrow 1.2 [expr {$y + 1.0}] {
     {ota2_psw r1b {g1 VDDA}} {ota2_psw RZT0 {g2 VDDA}}
 } {PD pdb RZT1 r1b RZT0} {VDDA pdb pdi r1b g1 g2}]
 rowgap n
-# mirror M3/M4, ABBA with dummies; the power-down pulls MP2 (d1), MP3 (o1); Rz switches S1, S2
+# mirror M3/M4, ABBA with dummies (M4's fingers 6.1 um against M3's 6); the power-down pulls
+# MP2 (d1), MP3 (o1); Rz switches S1, S2
 set dm {ota2_pmir VDDA {VDDA VDDA}}
 set y [fetrow 1.2 [expr {$y + 1.0}] [list $dm \
-    {ota2_pmir d1 {d1 VDDA}} {ota2_pmir d1 {o1 VDDA}} {ota2_pmir d1 {VDDA o1}} {ota2_pmir d1 {VDDA d1}} \
+    {ota2_pmir d1 {d1 VDDA}} {ota2_pm4 d1 {o1 VDDA}} {ota2_pm4 d1 {VDDA o1}} {ota2_pmir d1 {VDDA d1}} \
     $dm {gap 1.0} {ota2_psw pdb {d1 VDDA}} {ota2_psw pdb {o1 VDDA}} \
     {gap 1.0} {ota2_pts g1 {n1 o1 n1}} {ota2_pts g2 {n2 o1 n2}}] {d1 pdb g1 g2 VDDA} {d1 o1 VDDA n1 n2}]
 rowgap n
-# M6: 8 fingers of M4's size (4 x M4), dummies at the ends; MPS in its source
+# M6: 8 fingers of 6/1, dummies at the ends; MPS in its source
+set dm {ota2_pm6 VDDA {VDDA VDDA}}
 set m6 {}
 for {set i 0} {$i < 8} {incr i} {
-    lappend m6 [list ota2_pmir o1 [expr {$i % 2 ? {s6 OUT} : {OUT s6}}]]
+    lappend m6 [list ota2_pm6 o1 [expr {$i % 2 ? {s6 OUT} : {OUT s6}}]]
 }
 set mps {}
 for {set j 0} {$j <= 20} {incr j} {
