@@ -1,48 +1,79 @@
-# gyrosar: 10-bit 500 kS/s differential SAR ADC on SKY130.
-#   make            netlists, the controller for d_cosim, then the eight DC levels converted at tt
-#   make test       the project's tests and the sign-off run (what CI runs)
-#   make netlists   xschem leaf cells -> build/xschem/NAME.spice
+# gyrosar: build, benches and sign-off
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
 export PDK_ROOT PDK
 BUILD      := build
-CELLS      := bias ota2 cdac bpsw topsw vcm comp dinv
+CELLS      := bias ota2 cdac bpph bpsw topsw vcm comp dinv
 SCH        := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS   := $(SCH:xschem/%.sch=$(BUILD)/xschem/%.spice)
 # xschem wants a writable HOME with a .xschem folder; CI runs with an empty HOME
 XHOME      := $(abspath $(BUILD)/xhome)
 
-.PHONY: all netlists rtl levels test comp-bench bpsw-bench dr6-wait4 clean
+.PHONY: all netlists rtl layout layout-png levels test comp-bench bpsw-bench cdac-bench refsettle-bench bufloop-regions \
+        crossings dr6-wait4 clean
 
-# the main job: netlists, the controller, then the eight DC levels converted at tt (codes printed)
-all: netlists rtl levels
+# the main job: netlists, the controller, the drawn core, then the eight DC levels at tt
+all: netlists rtl layout levels
 
-levels: netlists rtl
+levels: netlists rtl layout
+	@echo "make: converting the eight DC levels at tt, whole circuit on transistors (about 1 to 2 min a level,"
+	@echo "      $$(nproc) side by side); each code is printed when its run ends"
 	signoff sim signoff/gyrosar.toml dc --corner tt --at level=1,2,3,4,5,6,7,8
 
 # what CI runs: unit tests, the build, signoff run on each configuration, the pending list
 test:
 	python3 tests/run.py
 
-# design benches (no binding row), one corner each; their figures are recorded in docs/review.md
+# design benches (no binding row); their figures are recorded in doc/design_review.rst
 comp-bench: netlists
 	signoff sim signoff/gyrosar.toml comp --corner ss_cold
 
 bpsw-bench: netlists
-	signoff sim signoff/gyrosar.toml bpsw --corner ss_cold
+	signoff sim signoff/gyrosar.toml bpsw --corner ss_cold,ff_hot --out $(BUILD)/bpsw-bench
 
-# DR6 design run: the wake bench at ss_cold on a copy whose controller has WAIT cut to 4 cycles.
-# It is meant to print a later wake_us than the product (or no figure) when the cut leaves the first
-# codes wrong; with a matched comparator it printed 3.809 us, every code right (listed miss dr6_wait_cut)
-dr6-wait4: netlists rtl
+cdac-bench: netlists
+	signoff sim signoff/gyrosar.toml cdac --corner tt,ss_cold,ff_hot --out $(BUILD)/cdac-bench
+
+# DR7: VREFBUF error 125 ns after the worst CDAC steps, at the three corners (row refsettle_err)
+refsettle-bench: netlists layout
+	signoff sim signoff/gyrosar.toml refsettle --corner tt,ss_cold,ff_hot -j 2 --out $(BUILD)/refsettle-bench
+
+# DR4 design run: VDS - VDSAT of ota2's pair, mirror, tail, M6 and M7 at unity gain, each corner;
+# on the schematic, whose device names an extracted netlist renumbers
+bufloop-regions: netlists
+	signoff sim signoff/gyrosar.toml bufregions --corner tt,ss_cold,ff_hot --schematic -j 2 --out $(BUILD)/bufloop-regions
+
+# each block's shortest bench once at the crossings: slow and cold at 1.9 V, fast and hot at 1.7 V,
+# and the passives against the transistors (benches/crossings.toml); not run by CI
+CROSS := ss_cold_1v9,ff_hot_1v7,ss_cold_rclow,ff_hot_rchigh
+crossings: netlists rtl layout
+	@for b in startup comp bpsw cdac refsettle; do \
+	  echo "crossings: $$b"; \
+	  signoff sim benches/crossings.toml $$b --corner $(CROSS) --out $(BUILD)/crossings/$$b || exit 1; \
+	done
+	@echo "crossings: bufloop at 1 and 5 pF, Rz x0.8 and x1.2"
+	signoff sim benches/crossings.toml bufloop --corner $(CROSS) --at cload=1p,5p --at rz=0.8,1.2 \
+	  --out $(BUILD)/crossings/bufloop
+	@echo "crossings: the first code after a wake at code 700"
+	signoff sim benches/crossings.toml first --corner $(CROSS) --at code=700 --out $(BUILD)/crossings/first
+
+# DR6 design run: the wake bench at ss_cold with four fixed-seed mismatch samples (a row of the
+# copy's own draws them), so that the trim has an offset to remove, first with the product's WAIT,
+# then on the same samples with WAIT cut to 4 cycles. A sample with no wake_us under the cut, where
+# the product's WAIT gives one, shows that the bench catches a WAIT that ends too soon; signoff exits
+# 1 for a run with no figure, which make lets pass here (a leading '-')
+dr6-wait4: netlists rtl layout
 	rm -rf $(BUILD)/dr6 && mkdir -p $(BUILD)/dr6/build
 	cp -r signoff benches spice $(BUILD)/dr6/
-	cp -r $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/dr6/build/
+	cp -r $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/layout $(BUILD)/dr6/build/
+	printf '\n[[spec]]\nname = "wake_mismatch"\nfigure = "wake.wake_us"\nmax = 6.0\nsamples = 4\n' \
+	  >> $(BUILD)/dr6/signoff/gyrosar.toml
+	-cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold --samples 4 --out out-wait24
 	sed -i 's#build/rtl/sar_ctrl.vvp#build/rtl/sar_ctrl_wait4.vvp#' $(BUILD)/dr6/spice/gyrosar.spice
 	grep -q sar_ctrl_wait4.vvp $(BUILD)/dr6/spice/gyrosar.spice
-	cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold
+	-cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold --samples 4 --out out-wait4
 
 # the controller for ngspice's d_cosim (Icarus): WAIT as set in rtl/sar_ctrl.sv, and a copy with
 # WAIT cut to 4 cycles for the design run that shows the wake bench times a correct code (DR6)
@@ -60,7 +91,25 @@ $(BUILD)/rtl/sar_ctrl_wait4.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_ng.sv
 
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# the reference core drawn in Magic (layout/core.tcl): build/layout/bias.gds and ota2.gds, read by
+# signoff/core.toml and by the [[cell]] layouts of signoff/gyrosar.toml (Magic's log beside them)
+LAYOUT     := $(BUILD)/layout/bias.gds $(BUILD)/layout/ota2.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl layout/bias.tcl layout/ota2.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl \
+	  </dev/null >$(BUILD)/layout/magic.log 2>&1 || { cat $(BUILD)/layout/magic.log; exit 1; }
+	@grep '^layout:' $(BUILD)/layout/magic.log
+	@test -s $(BUILD)/layout/bias.gds && test -s $(BUILD)/layout/ota2.gds
+
+# the pictures doc/bias.png and doc/ota2.png, from the GDS (KLayout's Python module)
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/bias.gds doc/bias.png $(BUILD)/layout/ota2.gds doc/ota2.png
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(XHOME)/.xschem
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) --netlist_filename $(@F) $< >$(@:.spice=.log) 2>&1 || { cat $(@:.spice=.log); exit 1; }

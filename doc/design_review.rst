@@ -1,63 +1,347 @@
-======================================
-gyrosar: design review, second reading
-======================================
+=========================
+gyrosar: the review table
+=========================
 
-A second reading of the plan and the specification, by reading only, brought five cases. Each held
-for the plan as it stood. Below, each case in short, what the design does about it now, and the run
-that shows it. The first review's eight findings (DR1-DR8) and their runs are in the project's review
-table (gyrosar: review table).
+Every case that a review of gyrosar has raised, one row a case: the failing case, how much it
+matters (high: a wrong code or a missed limit; medium: a margin or a figure that can't be trusted;
+low: a document or a bench that can mislead), the fix or the reason for none, the test or run that
+covers it, and its status. The cases come from four readings:
 
-R2.1  The DC levels left the six low bits untested
----------------------------------------------------
-The plan's eight targets, 64 + 128 (level - 1), all end in 000000: after the upper bits the residue
-is half an LSB, every low bit is rejected, and a CDAC whose bits 4..0 were wired in reverse would
-still give every target code.
+- DR1-DR8, the design review of the plan, before any circuit was drawn;
+- R2.1-R2.5, a second reading of the plan and the specification;
+- DR9-DR14, held-out runs of the first landed converter and a reading of the next plan;
+- R3.1-R3.13, one reviewer with no part in the change, who read only the specification and the
+  changed plan (the README's block, sampling and timing tables: the CDAC's sampling, the shared
+  bottom-plate phases, node L's switch, the wake timing) and worked cases through it by hand
+  before it was built. No simulation was run for that reading; each case's run came after.
 
-Now: the levels add 1, 2, 4, 8, 16, 32, 21 and 42 in turn (benches/levels.inc, used by dc, wake and
-power), so every low bit is kept at some level and rejected at others. The model's transistor run,
-when it is built, takes the same levels. Run: dc at every corner, all eight levels, controller in the
-loop (signoff run in CI, 2026-12-25): at tt codes 65, 194, 324, 456, 593, 736, 853, 1002, errors 0
-except 1 LSB at level 5; ss_cold the same; ff_hot 1 LSB at level 8 (1001) and 0 at the other seven.
-Status: fixed.
+Unless a row names another source, a figure is from the schematic (xschem netlists of the leaf
+cells with estimated wire loads) through ``signoff sim`` or ``signoff run`` on 2026-12-25, at the
+corner named. bias and ota2 are drawn (layout/core.tcl); where a figure is from their extracted
+netlists (capacitance only), the row says "extracted". Runs named "CI" are the ``signoff run`` of
+the clean-clone ``.ci/run`` recorded in the README's results.
 
-R2.2  No whole-circuit run gives the trim an offset to remove
---------------------------------------------------------------
-Mismatch is drawn only in the trim bench, which holds the comparator alone with its own wiring; the
-whole-circuit runs have a matched comparator. A TRIM bus reversed in gyrosar, or a WAIT that ends
-before VCM settles, would pass wake and dc.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 25 10
 
-Now: not yet run. The rule stands in the pending list (whole_circuit_mismatch): wake and dc each run
-also with two fixed-seed comparator mismatch samples of large raw offset, one of each sign, trimmed by
-sar_ctrl through gyrosar's own wiring. Status: still open, listed.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and its figure
+     - status
+   * - DR1
+     - the PMOS-input StrongARM resets its outputs low, and a NAND SR latch behind it forgets each
+       decision at reset: codes stick at a rail, the trim runs to 0 or 31
+     - high
+     - CLKC high = evaluate, inverter inside comp; each output inverted into a NAND SR latch, which
+       holds Q through reset; CLKC falls on the falling CLK edge after the register edge
+     - comp bench (``make comp-bench``), +-0.23 mV inputs: Q right after CLKC falls (q_hold = 1),
+       decide_ns 4.17 at ss_cold, 3.44 tt, 3.16 ff_hot; every dc level right (DR9 row below)
+     - met
+   * - DR2
+     - the sampling TG is off in mid-range at ss_cold with regular devices
+     - high
+     - lvt TG: nfet_01v8_lvt 4/0.15 and pfet_01v8_lvt 8/0.35 in bpsw
+     - bpsw bench (``make bpsw-bench``): ron_max 2.48 k at VIN 0.92 V, rc_ns 1.60 against 11.7
+       (ss_cold); 1.08 k / 0.59 ns (tt); 0.73 k / 0.34 ns (ff_hot)
+     - met
+   * - DR3
+     - trim reach, a step that moves across corners, a search that ends on the lower code
+     - high
+     - trim step as a slice of the input pair; HS half-step slice on during the search and votes;
+       three votes at T and three at T + 1; SAMP low during the trim
+     - comp bench: step 1.42 / 1.68 / 1.96 mV at ss_cold / tt / ff_hot (inside 1.34-2.0), reach
+       thr0 -21.9 / -23.5 / -25.7 mV, thr31 +20.7 / +22.1 / +24.1 mV; trim bench: comp_offset
+       (bisection, 30 fixed-seed samples, tt) worst 1.020 mV, raw sigma 2.617 mV; comp_offset_ss
+       and comp_offset_ff (10 samples each) worst 1.062 and 1.304 mV; HS shifts 1.19 mV against
+       a 1.80 mV step at ff_hot sample 2, so a threshold 0.90-1.19 mV above zero lands one code
+       high. The largest raw offset drawn is 12.6 mV (ff_hot sample 8, trim code 9); the reach of
+       +-20 mV is shown by the comp bench alone
+     - met at every corner (at most 1.5 mV); over the 1.0 mV budget (listed: trim_nearest_code)
+   * - DR4
+     - the buffer's NMOS pair near triode at ss_cold with a regular PMOS mirror
+     - high
+     - M3, M4, M6 pfet_01v8_lvt; Cc and Rz re-derived; RZT switches lvt PMOS
+     - bufloop at ss_cold, 5 pF: DC loop gain 75.6 dB (schematic), 75.1 dB (extracted); ``make
+       bufloop-regions`` (--schematic, ota2 as resized for offset, R2.2), VDS - VDSAT at unity gain,
+       tt / ss_cold / ff_hot: pair M1/M2 481/587, 323/393, 618/761 mV; mirror M3/M4 497/391,
+       703/632, 312/169 mV; M6 417, 372, 455 mV: every device saturated with at least 169 mV to
+       spare
+     - met
+   * - DR5
+     - the StrongARM's four-high stack too slow at ss_cold with regular PMOS
+     - high
+     - input pair and cross-coupled PMOS lvt (pair 81/0.5, M3/M4 4/0.35)
+     - comp bench, ss_cold: decide_ns 4.17 at +-0.23 mV against 30 ns
+     - met
+   * - DR6
+     - a wake bench that times the controller's counter passes a wrong first code
+     - high
+     - wake_us from WAKE to the first VALID from which every code is within 2 LSB, two wakes a run;
+       WAIT set from VCM and VREFBUF settling (DR12)
+     - wake bench at each corner (signoff run): 5.059 us at tt, ss_cold and ff_hot, three codes
+       seen each. Design run ``make dr6-wait4`` at ss_cold with four fixed-seed mismatch samples
+       (2026-12-25, resized ota2): WAIT 24 gave 5.059 us and WAIT 4 gave 3.809 us on every sample,
+       every code right. With the first ota2 both WAITs gave 1005 for 1002 on sample 1 (its
+       VREFBUF offset, R2.2) and the same codes on the others. The wake bench prints no analog
+       figure beside its times, so signoff could not tell the samples apart. The bench's handling
+       of a wrong first code is tested on written waveforms (tests/test_codes.py)
+     - wake met; no run yet shows a WAIT too short (listed: dr6_wait_cut)
+   * - DR7
+     - a CDAC step dips a VREFBUF node of about 1 pF too far to settle in 125 ns
+     - high
+     - a fixed MIM decap on VREFBUF, 2 x 27 x 27 um (2.95 pF); buf_pm swept over 1-5 pF
+     - refsettle bench (row refsettle_err, IB from the bias cell): err_lsb 0.011 (tt), 0.028
+       (ss_cold), 0.008 (ff_hot), limit 0.25 (signoff run). The planted fault decap_m20 (m=20 for
+       m=2, 29.5 pF) gives 0.89 to 4.27 LSB and fails the row. A decap of about 30 fF still gave
+       0.042 LSB at ss_cold (first ota2), so the decap keeps the node inside buf_pm's
+       1-5 pF rather than the 125 ns settling; the node's capacitance range over codes and phases is
+       not printed yet
+     - met; capacitance range pending (refsettle)
+   * - DR8
+     - whole-circuit runs too slow for CI's budget
+     - medium
+     - KLU; the shared phase generator (DR11); CI prints each whole-circuit run's wall time and its
+       CPU time
+     - see DR11
+     - see DR11
+   * - DR9
+     - node L of the split CDAC had no reset and the LSB-side plates sampled VIN: the first code after
+       a wake 3-4 LSB high just below 64-code boundaries (tt: 60, 188, 444, 699-701 gave 63, 191,
+       447, 703), L down to -0.80 V through a junction
+     - high
+     - the LSB-side plates sample VSSA while the MSB side samples VIN; L tied to VSSA by an NMOS on
+       TN, the net of the sampling gates, and asleep (PD); a 1 Cu sampling dummy BS on the MSB side
+       keeps the full scale at +-1.2 V; the junction D1 removed; the bridge CB sized for the load on
+       L ((32 Cu + 0.86 Cu) / 31)
+     - first bench at codes 60, 188, 444, 699, 700, 701, 2 and 1021 (with the first form of the L
+       switch): every code exact at tt and at ss_cold; ff_hot exact but 2 and 1021 (3 and 1020,
+       1 LSB, DR10). Row dc_first (codes 2, 444, 700, 1021, every corner; signoff run): exact at tt and ss_cold; ff_hot 3 for 2 and 1019 for 1021, 444 and 700 exact. cdac
+       bench, L over both frames: -0.058..1.339 V (tt), -0.065..1.278 (ss_cold), -0.045..1.402
+       (ff_hot), inside the supply; LSB side -0.11 / +0.06 / -0.35 %, DNL at 32-code boundaries
+       +0.02 / -0.03 / +0.10 LSB, at mid-scale +0.12 / +0.10 / +0.18 LSB (was -1.55 % and +0.47
+       LSB at tt before CB was sized for L's load). In the converter, L of the N half dips below
+       VSSA for about 1 ns at each track start, where its LSB plates fall from VREF to VSSA as its
+       switch closes: -0.29 V with the first form (SL = ST AND TN into a topsw, four gate delays
+       late), -0.155 V with the switch on TN (first bench, tt; -0.20 V ss_cold, -0.08 V ff_hot,
+       -0.22 V at ss_cold_1v9). L is being set then, so no charge it held is used, and a junction
+       at -0.2 V for 1 ns passes far below a femtocoulomb
+     - met (dc_first); the track-start dip is listed (pending: l_track_dip)
+   * - DR10
+     - the comparator's kickback lifts both top plates and VCM by 100-150 mV common mode at each
+       CLKC rise; with unequal bottom-switch resistances it turns differential
+     - medium
+     - less kickback at the source was to be judged after DR9's fix: the only first-code errors
+       left are at the ends of the range at ff_hot, so the comparator was not changed
+     - scratch copy with an ideal comparator (the sign of TOP_N - TOP_P at the CLKC rise, no
+       kickback), first bench at ff_hot: codes 2 and 1021 exact, with the first ota2 and with the
+       resized one, where the transistor comparator gives 3 and 1020 (first ota2) and 3 and 1019
+       (resized ota2, signoff run). VREFBUF's error at the code reads 0.10 mV with the ideal
+       comparator and 0.41 mV with the real one: the kicks reach VREFBUF through the CDAC. The
+       kickback (with the comparator's input-dependent offset) makes up to 2 LSB at the range's
+       ends at ff_hot and none at the other codes run
+     - met at 2 LSB (dc_first); the aim of 1 LSB missed at code 1021 at ff_hot (listed:
+       kickback_ends)
+   * - DR11
+     - the sign-off cost 227 CPU-minutes (clean-clone CI on 91a0bb3), near the 120-minute limit on a
+       2-core machine
+     - high
+     - one break-before-make phase generator (bpph) for the 24 bottom-plate switches in place of
+       one in each (about 1,000 MOS down to about 420); the trim's raw offset and residual by
+       bisection; L defined at every sample (no junction conduction to integrate)
+     - first bench, tt, code 700: 278 CPU-s before (one run, 2026-12-25, before the change), about
+       60-70 s after (eight runs at tt, four side by side: 8 runs in about 160 s of wall time); dc
+       at ss_cold 615 CPU-s for eight runs, ff_hot 904 CPU-s for eight. Trim bench, the same 30 seeds at tt: 5842 CPU-s with the ramps, 488.5 with bisection, the same trim codes and residuals. Clean-clone
+       CI: @CI_CPU@
+     - @CI_STATUS@
+   * - DR12
+     - one-cycle trim comparisons can't keep DR1 (CLKC must fall after the register edge)
+     - high
+     - trim comparisons stay two cycles; WAIT from measured settling
+     - settling at ss_cold (scratch deck of the whole converter, code 700, first ota2): VREFBUF within 1 mV of
+       its final value 0.4 us after PD falls; VCM at -112, -60, -24, -16 mV from VREFBUF / 2 at
+       0.5, 0.7, 1.1, 1.5 us after PD falls, where its own final offset is -14 mV (the divider's
+       switch drop); the comparator's kicks then move VCM by up to +-30 mV within the trim. With
+       WAIT = 24 (1.5 us) VCM is within 2.4 mV of its final value when the trim starts; a shorter
+       WAIT was not taken, since the dc runs already cost less than the 100 s aimed at
+     - met (WAIT 24 kept)
+   * - DR13
+     - a device vector in bufloop voids buf_pm on the extracted ota2; o1 and z exist only if
+       labelled
+     - medium
+     - regions from a design run on the schematic (bufregions); o1 and z labelled on metal3 in the
+       top cell of the drawn ota2
+     - buf_pm on the extracted bias and ota2 (signoff run): worst 51.11 deg (ff_hot, 5 pF, Rz x0.8;
+       57.33 tt, 66.17 ss_cold) with ota2 resized for offset (58.46 before); core_pm in
+       signoff/core.toml: the same 51.11 deg, DRC clean in KLayout and Magic, LVS match
+     - met
+   * - DR14
+     - once buf_pm simulates the extracted ota2, the Rz patch on the schematic goes dead
+     - medium
+     - the Rz slip moved into the layout script (tests/faults/rz_short_layout.patch: RA drawn 2 um
+       for 10 um); the circuit fault moved to the VREFBUF decap (tests/faults/decap_m20.patch),
+       caught by refsettle
+     - faults check (signoff run): rz_short_layout caught by buf_pm (32.6 deg at ff_hot, 5 pF,
+       Rz x0.8; 25 of 45 points under 50) and by core_pm in signoff/core.toml, where LVS also
+       reports RA's length; decap_m20 caught by refsettle_err (4.27 LSB at ss_cold, every corner
+       outside)
+     - met
+   * - R2.1
+     - the eight DC levels left the six low bits untested
+     - high
+     - the levels add 1, 2, 4, 8, 16, 32, 21 and 42 in turn (benches/levels.inc)
+     - dc at every corner (signoff run): 23 of 24 levels exact, ff_hot level 8 1001 for 1002 (1 LSB)
+     - met
+   * - R2.2
+     - no whole-circuit run gives the trim an offset to remove
+     - high
+     - dc at levels 1 and 8 with four fixed-seed mismatch samples of the whole converter (row
+       dc_mismatch), each run printing the trim code that the controller found and VREFBUF's error.
+       The first runs showed the converter's gain following ota2's own offset (sample 1: VREFBUF
+       7.56 mV low, 62 and 1005 for 65 and 1002, 3 LSB); ota2's pair and mirror were resized for
+       offset (pair 12/2.4, mirror 12/2.5 and 12.2/2.5): sigma of its offset 3.21 to 1.49 mV over 30
+       samples at tt, buf_pm 58.5 to 51.1 deg (notes, ota2 8)
+     - dc_mismatch (signoff run): codes 65, 65, 64, 65 and 1002, 1002, 1003, 1002, at most 1 LSB;
+       VREFBUF -3.46 to +0.62 mV from VREFIN; trim codes 16, 16, 15, 16. The fixed seeds of this
+       netlist give no trim code two or more steps from neutral on either side; an earlier netlist
+       of the same design (before dac2 reordered its devices) drew 14, 16, 12 and 19, two or more
+       steps on both sides, with every code within 2 LSB. ss_cold, four samples (``signoff sim``,
+       resized ota2): at most 1 LSB, VREFBUF -3.38 to +0.73 mV. Wake with mismatch: ``make
+       dr6-wait4`` (DR6)
+     - met at 1 LSB; no sample two steps from neutral in the row's own draw
+   * - R2.3
+     - a fixed half-step offset can't make the search land on the nearest code
+     - medium
+     - HS, a half-step slice of the input pair, high during the search and votes only
+     - comp bench, ss_cold: HS shifts the threshold by 0.90 mV against a 1.42 mV step
+     - met
+   * - R2.4
+     - the buffer benches left out the bias
+     - medium
+     - bufloop and refsettle hold the transistor bias cell at the same corner
+     - IB 14.1 / 19.9 / 27.5 uA at ss_cold / tt / ff_hot (bufloop); refsettle's VDDA current 75.4 /
+       104.9 / 143.3 uA
+     - met
+   * - R2.5
+     - a majority vote on the last trim bit leaves half the boundaries to noise
+     - medium
+     - three votes at the code found and three at one above
+     - trim bench, the controller's full sequence; ngspice has no device noise, so the noise case
+       itself is not simulated
+     - met by design; noise not simulated
+   * - R3.1
+     - a WAIT of 4-12 cycles leaves VCM 25-100 mV short at ss_cold with the top plates on it
+     - high
+     - VCM's decap split between VREF and VSSA, so that VCM follows VREFBUF capacitively; WAIT kept
+       at 24 (DR12)
+     - settling run of DR12: VCM -112 mV at 0.5 us, -16 mV at 1.5 us from VREFBUF / 2 (its own
+       final offset -14 mV); the split does not act while VREFBUF is under about 0.65 V, where the
+       N half's PMOS plate switches are still off
+     - met with WAIT 24
+   * - R3.2
+     - the trim runs with DP = 0 and the top plates held, unlike a conversion: VREFBUF's kick
+       through the CDAC may differ
+     - medium
+     - none yet: the residual is read in the converter's own codes instead
+     - dc_mismatch and dc_first: no error beyond the buffer's gain error and the ends at ff_hot
+     - listed (held by the runs)
+   * - R3.3
+     - L tied by ST alone races the plates at the track start
+     - high
+     - first SL = ST AND TN from bpph; then L's switch on TN itself, so that it closes with the
+       sampling gates and lets go after the top plates have floated (DR9)
+     - first bench, dc: every code as in DR9; L's dip at the track start is the DR9 row's
+     - met; dip listed
+   * - R3.4
+     - VREFBUF loaded by more than 5 pF in WAIT and trim with L tied
+     - medium
+     - L floats in WAIT and the trim (TN low with SAMP low)
+     - settling run: VREFBUF within 1 mV 0.4 us after PD falls
+     - met
+   * - R3.5
+     - lvt top and L switches leak at ff_hot: 0.1-0.7 LSB over a conversion
+     - medium
+     - none: the first codes at ff_hot are exact except at the range's ends (DR10)
+     - dc_first and dc at ff_hot (CI)
+     - held by the runs
+   * - R3.6
+     - shared phases reach 24 cells: the break-before-make gaps must exceed the skew 3-4 times
+     - medium
+     - bpph's delay chain x1..x3
+     - bpsw bench with bpph and 23 loaded dummy cells: gaps at SAMP fall 1.49 / 1.12 / 0.91 ns and
+       at SAMP rise 2.14 / 1.63 / 1.32 ns (ss_cold / tt / ff_hot); the D-edge gaps inside each cell
+       0.15-0.20, 0.10-0.15 and 0.05-0.15 ns, local to the cell
+     - met (shared gaps); the local D-edge gap at ff_hot is thin but positive
+   * - R3.7
+     - the trim step must track the tail after the changes
+     - medium
+     - unchanged comparator
+     - comp bench: 1.42 / 1.68 / 1.96 mV
+     - met
+   * - R3.8
+     - the wake budget of 4.7 us needs a shorter WAIT
+     - low
+     - none: 6 us is the limit, and 5.06 us is met with WAIT 24
+     - wake bench (CI)
+     - met at 6 us
+   * - R3.9
+     - a wake edge inside a frame, a second wake before sleep: edge cases of the controller
+     - low
+     - covered by the wake bench's second wake (WAKE dropped mid-frame, 2 us asleep)
+     - wake bench (CI)
+     - met for the cases run
+   * - R3.10
+     - L's switch adds DNL at the 32-code boundaries (0.07-0.14 LSB)
+     - low
+     - CB sized for the load on L
+     - cdac bench: DNL at 32-code boundaries +0.02 / -0.03 / +0.10 LSB
+     - met
+   * - R3.11
+     - EN and TN handshake on TP only: a slow TP edge at the far cell
+     - low
+     - none: bpsw bench with the full load shows the gaps of R3.6
+     - bpsw bench
+     - met
+   * - R3.12
+     - the coupling from the LSB side is 1/32 as seen from L, not 1/33; L_N can reach 1.18 V
+     - low
+     - documented in the sampling table; L's range printed
+     - cdac bench, L up to 1.41 V at ff_hot (1.9 V supply)
+     - met
+   * - R3.13
+     - DN has two sources in the plan's text (controller and dinv)
+     - low
+     - the README names one: dinv cells from DP; the controller's dn output is unused in the
+       converter
+     - reading
+     - met
 
-R2.3  A fixed half-step offset cannot make the search land on the nearest code
--------------------------------------------------------------------------------
-A half-step built into the comparator shifts the search and the conversions alike, so the residue
-still spans a full step.
+Crossings
+=========
 
-Now: the comparator has an HS input (a half-step slice of the input pair) that sar_ctrl drives high
-during the trim search and its votes only, and low in every conversion. The trim bench runs the same
-controller through d_cosim, so its residual is taken with HS low, as in the converter. Runs: comp
-bench at ss_cold, HS shifts the threshold by 0.90 mV against a 1.42 mV step; trim bench at tt, 30
-fixed-seed mismatch samples (figures in the review table; ss_cold and ff_hot not run). Status: fixed.
+``make crossings`` runs each block's shortest bench once at four crossings (benches/crossings.toml):
+ss_cold_1v9 (ss, -40 C, 1.9 V), ff_hot_1v7 (ff, 85 C, 1.7 V), ss_cold_rclow (ss, -40 C, 1.7 V,
+resistors and capacitors low) and ff_hot_rchigh (ff, 85 C, 1.9 V, resistors and capacitors high).
+Run 2026-12-25, schematic with bias and ota2 extracted; startup, refsettle, bufloop and first
+again after ota2 was sized for offset; CI does not run it.
 
-R2.4  The buffer benches left out the bias
-------------------------------------------
-With IB supplied as an ideal 20 uA, the phase margin and settling at ss_cold, where the bias gives
-about half, are optimistic.
+- startup: bias start 0.016 to 0.068 us (row bias_start, at most 1 us).
+- comp: decide_ns 3.16 to 4.17, Q held through reset at each; step 1.40 to 1.98 mV, the average
+  step 1.34 mV at ss_cold_1v9 (the bottom of DR3's 1.34-2.0 mV window); HS 0.84 to 1.18 mV; reach
+  -21.3 to -25.7 mV and +20.3 to +24.3 mV.
+- bpsw: ron_max 0.73 to 2.48 k (rc 0.46 to 1.16 ns against 11.7); the shared break-before-make gaps
+  0.91 to 1.49 ns (SAMP fall) and 1.32 to 2.13 ns (SAMP rise); the cell's own D-edge gap down to
+  0.052 ns at ff_hot_rchigh, thin but positive.
+- cdac: weights within 0.074 LSB of binary; DNL at the 32-code boundaries -0.06 to +0.15 LSB, at
+  mid-scale up to +0.32 LSB (ss_cold_rclow, where the LSB side weighs -0.52 %); L from -0.065 to
+  1.40 V.
+- refsettle: 0.003 to 0.077 LSB (row refsettle_err, at most 0.25).
+- bufloop at 1 and 5 pF, Rz x0.8 and x1.2: worst 50.77 deg (ff_hot_1v7, 5 pF, Rz x0.8; row buf_pm,
+  at least 50): met, with 0.8 deg to spare, after ota2 was sized for offset (58.1 deg before).
+- first, code 700: exact at all four; L down to -0.224 V at ss_cold_1v9 (the track-start dip of
+  DR9); VREFBUF 3.47 mV low at ff_hot_rchigh with no mismatch.
 
-Now: bufloop holds the transistor bias cell at the same corner, which feeds ota2 as in the
-converter (IB 14.1 uA at ss_cold, 19.9 uA at tt, 27.5 uA at ff_hot in bufloop). The refsettle bench
-comes with the model and takes the same bias; until then it stands in the pending list (model).
-Status: fixed for bufloop; refsettle not built yet.
-
-R2.5  A majority vote on the last trim bit leaves half the boundaries to noise
------------------------------------------------------------------------------
-With votes only on the last bit, a boundary below an even code is decided by one comparison, and a
-wrong one is never revisited.
-
-Now: after the 5-bit search, sar_ctrl takes three votes at the final code T and three at T + 1, and
-moves one step if either majority disagrees with the search (rtl/sar_ctrl.sv, TRIM state). The first
-valid code still comes 5.06 us after WAKE by the count (3 + WAIT + 22 + 32 cycles of 62.5 ns, WAIT
-24). ngspice has no device noise, so the noise case itself is not simulated here; the trim bench runs
-the full sequence. Status: fixed.
+Every block works at every crossing and every row it holds is met there; nothing needed mending.
+The cases stay runnable as the make target; none is a row.

@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
-"""The project's test runner (`make test`): unit tests of the measurement scripts, the build, and
-`signoff run` on each configuration in signoff/. Prints the pending list, the time of each
-whole-circuit run, and ends with 'N passed, N failed'.
-
-A configuration passes when signoff's last line is SIGNOFF PASS, or SIGNOFF OPEN (everything that
-failed stands in signoff/pending, which is printed here in full). Anything else fails.
-"""
+"""Test runner of the project (make test)."""
 import glob
-import json
 import os
+import pty
+import resource
 import subprocess
 import sys
 import time
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WHOLE_CIRCUIT = ("wake", "dc", "power", "pd")     # benches that simulate the whole converter
+WHOLE_CIRCUIT = ("wake", "dc", "first", "power", "pd")     # benches that simulate the whole converter
 
 
 class Tally:
@@ -54,10 +49,42 @@ def unit_tests(tally):
         tally.item("unit tests found", False, "no test ran")
 
 
+def cpu_minutes():
+    """User plus system CPU of every process this runner has waited for, in minutes."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (r.ru_utime + r.ru_stime) / 60
+
+
+def stream(cmd):
+    """Runs cmd with its output on a terminal, so that it reports each step as it comes; echoes
+    and returns the output and the exit status."""
+    try:
+        master, slave = pty.openpty()
+    except OSError:
+        # no terminal to be had: a pipe, which signoff fills only at its end
+        master, slave = os.pipe()
+    p = subprocess.Popen(cmd, cwd=ROOT, stdout=slave, stderr=slave, close_fds=True)
+    os.close(slave)
+    chunks = []
+    while True:
+        try:
+            data = os.read(master, 4096)
+        except OSError:
+            break
+        if not data:
+            break
+        text = data.decode(errors="replace").replace("\r\n", "\n")
+        sys.stdout.write(text)
+        sys.stdout.flush()
+        chunks.append(text)
+    os.close(master)
+    return "".join(chunks), p.wait()
+
+
 def build(tally):
     t0 = time.time()
-    p = subprocess.run(["make", "netlists", "rtl"], cwd=ROOT, capture_output=True, text=True)
-    tally.item("build (make netlists rtl)", p.returncode == 0, f"{time.time() - t0:.0f} s")
+    p = subprocess.run(["make", "netlists", "rtl", "layout"], cwd=ROOT, capture_output=True, text=True)
+    tally.item("build (make netlists rtl layout)", p.returncode == 0, f"{time.time() - t0:.0f} s")
     if p.returncode:
         print(p.stdout[-3000:], p.stderr[-3000:])
     return p.returncode == 0
@@ -91,18 +118,19 @@ def signoff(tally):
         rel = os.path.relpath(config, ROOT)
         name = os.path.basename(config)[:-5]
         t0 = time.time()
-        p = subprocess.run(["signoff", "run", rel], cwd=ROOT, capture_output=True, text=True)
-        print(p.stdout)
-        if p.stderr.strip():
-            print(p.stderr[-5000:])
-        last = p.stdout.strip().splitlines()[-1] if p.stdout.strip() else ""
-        ok = p.returncode == 0 and (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN"))
+        print(f"== signoff run {rel} ==", flush=True)
+        out, rc = stream(["signoff", "run", rel])
+        lines = out.strip().splitlines()
+        last = lines[-1].strip() if lines else ""
+        ok = rc == 0 and (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN"))
         tally.item(f"signoff run {rel}", ok, f"{last or 'no verdict'} ({time.time() - t0:.0f} s)")
         times = run_times(name)
         if times:
             print(f"Whole-circuit runs of {rel} (wall time, deck written to log closed, runs side by side):")
             for run, seconds in times:
                 print(f"  {run:40s} {'%.0f s' % seconds if seconds is not None else 'no run.sp or run.log'}")
+        print(f"CPU time of CI so far (user + system, every process waited for): {cpu_minutes():.1f} min",
+              flush=True)
 
 
 def pending():
@@ -121,6 +149,7 @@ def main():
     if build(tally):
         signoff(tally)
     pending()
+    print(f"\nCPU time of CI's tests (user + system): {cpu_minutes():.1f} min")
     print(f"\n{tally.passed} passed, {len(tally.failed)} failed")
     return 1 if tally.failed else 0
 

@@ -14,73 +14,180 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
  VREFIN 1.2 V --> ota2 (unity gain) --> VREFBUF --+--> bottom-plate switches (P, N) --> CDAC P -+
      bias --IB 20 uA--+    ^ RZT[1:0]              +--> vcm (VREFBUF/2) --> top switches ---------+
  VINP, VINN -----------------------------------------> bottom-plate TGs              CDAC N -+
-                                                                                        comp <--+ TRIM[4:0], HS
+ SAMP --> bpph (break-before-make phases, shared by the 24 switches)                    comp <--+ TRIM[4:0], HS
  CLK, WAKE, RST_N --> sar_ctrl (SystemVerilog) <-- decision -----------------------------+
                        +--> PD, SAMP, ST, DP[9:0], CLKC, TRIM, HS --> DOUT[9:0], VALID
 ```
 
 ## Results
 
-Figures from `signoff run signoff/gyrosar.toml` as CI ran it on a clean clone (`.ci/run` on commit
-d9f3d68, 2026-12-25; report in build/signoff/gyrosar/report.json), on the schematic: xschem netlists of
-the leaf cells with estimated wire loads, no extracted layout. Worst over the corners and points each row runs at, unless a corner
-is named. Source is the schematic of the cells named; "whole" is spice/gyrosar.spice with every cell.
+Figures from `signoff run signoff/gyrosar.toml` on the tree of this commit (2026-12-25, 829 s on 8
+cores, 6,469 CPU-s; report in build/signoff/gyrosar/report.json) and `signoff run signoff/core.toml`
+(2026-12-25). Worst over the corners and points each row runs at, unless a corner is named. Source: "extracted"
+is the drawn bias and ota2 (layout/core.tcl, extracted by Magic, capacitance only) with every other
+cell on its schematic; "schematic" is the xschem netlists with their estimated wire loads; "whole"
+is spice/gyrosar.spice, which holds bias and ota2 as drawn and the rest as schematics.
 
-| row | limit | figure | corner | source | run |
+| row | limit | figure | corner | source | bench |
 |---|---|---|---|---|---|
-| buf_pm | >= 50 deg | 60.3 deg (66.4 tt, 74.5 ss_cold) | ff_hot, 1 pF ... 5 pF, rz 0.8/1.0/1.2 | bias, ota2 | signoff run, bench bufloop |
-| bias_start | <= 1.0 us | 0.039 us | tt (0.032 ss_cold, 0.037 ff_hot) | bias | signoff run, bench startup |
-| comp_offset | <= 1.5 mV | 1.04 mV | tt, 30 mismatch samples | comp, sar_ctrl | signoff run, bench trim |
-| comp_offset_raw | stretch, sigma | 2.61 mV | tt, 30 samples | comp | signoff run, bench trim |
-| wake | <= 6.0 us | 5.059 us | every corner | whole | signoff run, bench wake |
-| dc_codes_typ | <= 2 LSB | 1 LSB (level 5; 0 at the other seven) | tt, eight levels | whole | signoff run, bench dc |
-| dc_codes | <= 2 LSB | 1 LSB (tt and ss_cold level 5: 593 for 592; ff_hot level 8: 1001 for 1002; 0 at the other 21) | every corner, eight levels | whole | signoff run, bench dc |
-| power | <= 400 uW | 205.0 uW | tt | whole | signoff run, bench power |
-| pd_current | <= 1.0 uA | 0.443 uA | ff_hot at 85 C, 1.9 V | whole | signoff run, bench pd |
+| buf_pm | >= 50 deg | 51.11 deg (57.33 tt, 66.17 ss_cold) | ff_hot, 5 pF, Rz x0.8 (1-5 pF, Rz x0.8/1.0/1.2, every corner) | extracted | bufloop |
+| bias_start | <= 1.0 us | 0.048 us (0.038 tt, 0.039 ff_hot) | ss_cold | extracted | startup |
+| comp_offset | <= 1.5 mV | 1.020 mV (ss_cold 1.062, ff_hot 1.304: own rows below) | tt, 30 mismatch samples | schematic (comp) | trim |
+| comp_offset_raw | stretch, sigma | 2.617 mV | tt, 30 samples | schematic (comp) | trim |
+| wake | <= 6.0 us | 5.059 us | every corner | whole | wake |
+| dc_codes_typ | <= 2 LSB | 0 LSB at all eight levels | tt, eight levels | whole | dc |
+| dc_codes | <= 2 LSB | 1 LSB (ff_hot level 8: 1001 for 1002; 0 at the other 23) | every corner, eight levels | whole | dc |
+| power | <= 400 uW | 201.9 uW | tt | whole | power |
+| pd_current | <= 1.0 uA | 0.440 uA | ff_hot at 85 C, 1.9 V | whole | pd |
+| dc_first (own) | <= 2 LSB | 2 LSB (ff_hot code 1021: 1019; ff_hot code 2: 3; 0 at the other 10) | every corner, codes 2, 444, 700, 1021 | whole | first |
+| dc_mismatch (own) | <= 2 LSB | 1 LSB (sample 3: 64 for 65, 1003 for 1002; trim codes 16, 16, 15, 16) | tt, levels 1 and 8, 4 mismatch samples | whole | dc |
+| comp_offset_ss, comp_offset_ff (own) | <= 1.5 mV | 1.062 mV, 1.304 mV | ss_cold, ff_hot, 10 mismatch samples each | schematic (comp) | trim |
+| refsettle_err (own) | <= 0.25 LSB | 0.028 LSB (0.011 tt, 0.008 ff_hot) | every corner | extracted bias, ota2 with the CDAC's schematic | refsettle |
+| core_pm (signoff/core.toml) | >= 50 deg | 51.11 deg (signoff run signoff/core.toml, 2026-12-25) | ff_hot, 5 pF, Rz x0.8 | extracted | bufloop |
 | enob, enob_stretch | >= 8.8 bit, 9.3 stretch | not measured: the model is not built yet | - | - | pending |
 | model_agree | <= 1 LSB | not measured: the model is not built yet | - | - | pending |
 | logic_bench, logic_reset | 0 | not measured: the controller's benches are not built yet | - | - | pending |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns | not measured: the flow is not built yet | - | - | pending |
+
+The sign-off's own checks of the drawn core (signoff/core.toml): zero DRC errors in KLayout and
+Magic, LVS match for bias (18 devices) and ota2 (35 devices), the planted layout fault caught.
 
 ## What it needs
 
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
   signoff/pending, which is not a sign-off.
-- ngspice 45 with XSPICE and d_cosim (its Icarus bridge ivlng), Icarus Verilog, xschem, Python 3, and
-  the sky130A kit under $PDK_ROOT.
+- ngspice 45 with XSPICE and d_cosim (its Icarus bridge ivlng), Icarus Verilog, xschem, Magic, Netgen,
+  KLayout (with its Python module, for the pictures), Python 3, and the sky130A kit under $PDK_ROOT.
+  `.ci/run` installs with apt whichever of these apt can give and is missing.
 
 ## Two commands
 
-    make          netlists the leaf cells, builds the controller for d_cosim, then converts the eight
-                  DC levels at tt on transistors and prints their codes (a 5.5 us transient a level;
-                  207-262 s each with eight runs side by side in CI's signoff run on d9f3d68)
+    make          netlists the leaf cells, builds the controller for d_cosim, draws the reference
+                  core, then converts the eight DC levels at tt on transistors and prints their codes
+                  (a 5.5 us transient a level, about 1 to 2 minutes each, run side by side)
     make test     the tests of the project's measurement scripts, the build, `signoff run` on each
-                  configuration in signoff/, the pending list (.ci/run calls this)
+                  configuration in signoff/, the pending list, the CPU time (.ci/run calls this)
 
-Design benches that have no row: `make comp-bench`, `make bpsw-bench` (one corner each, ss_cold), and
-`make dr6-wait4` (the wake bench at ss_cold on a copy whose controller has WAIT cut to 4 cycles).
+Design runs that have no row, each printing what it measures:
+
+| target | what it runs |
+|---|---|
+| `make comp-bench` | the comparator alone at ss_cold: decision time, trim step and reach, HS |
+| `make bpsw-bench` | one bottom-plate switch with bpph and 23 loaded cells, ss_cold and ff_hot |
+| `make cdac-bench` | both CDAC halves with their switches, three corners: weights, tracking, node L |
+| `make refsettle-bench` | the refsettle row's bench at three corners |
+| `make bufloop-regions` | VDS - VDSAT of ota2's devices at unity gain, three corners, schematic |
+| `make crossings` | each block's shortest bench at the crossings (benches/crossings.toml) |
+| `make dr6-wait4` | the wake bench at ss_cold with four mismatch samples, WAIT as built and cut to 4 |
+| `make layout-png` | the pictures doc/bias.png and doc/ota2.png from the drawn cells |
+
+## Blocks and ports
+
+Each leaf cell is one xschem schematic (xschem/NAME.sch); the levels above are hand-written SPICE.
+
+| block | file | ports | what it does |
+|---|---|---|---|
+| bias | xschem/bias.sch, layout/bias.tcl | VDDA VSSA PD IB | beta multiplier with start-up; sinks IB (20 uA at tt) from ota2's NMOS diode; PD high: off |
+| ota2 | xschem/ota2.sch, layout/ota2.tcl | VDDA VSSA INP INN OUT IB PD RZT1 RZT0 | two-stage Miller op-amp, Rz well above 1/gm6; RZT1/0 trim Rz: 00 x1.0, 01 x0.8, 10 x1.2, 11 x0.93; PD high: off, OUT pulled low |
+| refbuf | spice/refbuf.spice | VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0 | bias + ota2 at unity gain + the VREFBUF decap (2 x 27 x 27 um MIM, 2.95 pF) |
+| vcm | xschem/vcm.sch | VREF VSSA PD VCM | VREFBUF / 2 by 2 x 120 k; decap split 0.55 pF to VREF and 0.45 pF to VSSA, so that VCM follows VREFBUF at once |
+| cdac | xschem/cdac.sch | TOP L B9..B0 BD BS | one half: MSB side B9..B5 (16..1 Cu) and the sampling dummy BS (1 Cu) on TOP; LSB side B4..B0 (16..1 Cu) and BD (1 Cu) on L; bridge CB (32 Cu + the load on L) / 31 from L to TOP |
+| bpph | xschem/bpph.sch | VDDA VSSA SAMP TN TP EN ENB | the break-before-make phases of all 24 bottom-plate switches |
+| bpsw | xschem/bpsw.sch | VDDA VSSA VIN VREF BP D TN TP EN ENB | one bottom plate: lvt TG to VIN while TN is high; after it, VREF (D = 1) or VSSA (D = 0) while EN is high |
+| topsw | xschem/topsw.sch | TOP VCM ST VSSA VDDA | lvt NMOS from a node to a level while ST is high, with a half-size dummy against its charge |
+| dac2 | spice/dac2.spice | VDDA VSSA VINP VINN VREF VCM PD SAMP ST DP9..DP0 DPD DN9..DN0 TOPP TOPN LP LN | both halves with their switches, bpph, the top switches, and node L's switches (on TN, and on PD) |
+| comp | xschem/comp.sch | VDDA VSSA INP INN CLKC Q TRIM4..0 HS | StrongARM with the NAND latch; 5-bit trim as slices of the input pair; HS half-step slice |
+| dinv | xschem/dinv.sch | VDDA VSSA A Y | inverter: the N half's plate codes, and the pin buffers |
+| analog | spice/analog.spice | VDDA VSSA VREFIN VINP VINN RZT1 RZT0 PD SAMP ST DP9..DP0 CLKC TRIM4..0 HS Q | refbuf, vcm, dac2, the ten dinv of DN, comp |
+| gyrosar | spice/gyrosar.spice | VDDA VSSA VREFIN VINP VINN CLK WAKE RST_N RZT1 RZT0 DOUT9..0 VALID | analog + sar_ctrl through d_cosim, two inverters on each pin into the logic |
+| sar_ctrl | rtl/sar_ctrl.sv | clk rst_n wake comp; pd samp st dp[9:0] dn[9:0] clkc trim[4:0] hs dout[9:0] valid | the controller (synthesisable); sar_ctrl_ng.sv packs it for d_cosim, without dn |
+
+The comparator's convention: Q = 1 when V(INP) - V(INN) > Vos + s (TRIM - 16) - s/2 HS, with INP on
+the N half's top plate and INN on the P half's, so Q = 1 keeps a trial bit (conversion) and keeps a
+trial trim bit (search). The N half's plate codes DN = not DP come from ten dinv cells in analog, not
+from the controller: d_cosim in ngspice 45 stalls on an output vector of more than 32 bits.
+
+## Sampling
+
+Both halves sample at once, the P half on VINP and the N half on VINN.
+
+| node | while TN is high (track) | after the track |
+|---|---|---|
+| B9..B5 (MSB side, 31 Cu) | VIN of the half | VREF or VSSA by the trial code |
+| BS (MSB side, 1 Cu) | VIN of the half | VSSA |
+| B4..B0 (LSB side, 31 Cu) | VSSA | VREF or VSSA by the trial code |
+| BD (LSB side, 1 Cu) | VSSA | P half: VSSA; N half: VREF |
+| TOP | VCM while ST is high | floats from the ST fall, the sampling instant |
+| L | VSSA (its switch on TN) | floats from TN's fall, half a cycle after TOP |
+| L asleep (PD high) | VSSA (its switch on PD) | - |
+
+Only the MSB side takes the input: 32 Cu of the 33 Cu that TOP sees (31 Cu, BS, and the bridge's
+1 Cu), so each half's full scale is about +-0.6 V around its track level, and the differential one
++-1.2 V. L's charge is set at every sample with its plates on VSSA, so no memory of the previous code
+or of the time before the first conversion stays on it, and after the track L follows its plates
+inside about 0 to 1.35 V. BD on the N half goes to VREF after the track, so that the code boundaries
+fall at VINP - VINN = -1.2 V + code x 2.34 mV.
+
+## Timing
+
+CLK is 16 MHz (62.5 ns). One frame is 32 cycles = 2 us = 500 kS/s. Rising edges of a frame are
+numbered 0..31; "k.5" is the falling edge after edge k.
+
+| step | edges | what |
+|---|---|---|
+| track | 0 to 2 | SAMP high: EN falls first, then TN closes the sampling gates and holds L; ST high: TOP on VCM |
+| sampling instant | 1.5 | ST falls: the top plates float |
+| end of track | 2 | SAMP falls: TN opens the gates and lets L go, then EN lets the plates follow DP |
+| bit b (9..0) | f = 2 + 3 (9 - b), f + 1, f + 2 | f: the trial code on DP; f + 2: CLKC rises (125 ns for the DAC and VREFBUF); f + 3: the decision registered; f + 3.5: CLKC falls, after the register edge, never on it |
+| new code | 32 (= 0 of the next frame) | bit 0 registered; DOUT and a one-cycle VALID; tracking again, or PD high if WAKE is low |
+| wake | from the WAKE rise | two flops, then PD falls; WAIT = 24 cycles for bias, VREFBUF and VCM, with ST high |
+| trim | 22 cycles | SAMP low, ST high (both comparator inputs on VCM; L floats), HS high: a 5-bit search of two cycles a comparison, then three votes at the code found and three at one above |
+| first VALID | 3 + WAIT + 22 + 32 = 81 cycles after WAKE | 5.06 us |
+
+CLKC and ST are each the OR of a rising-edge flop and its copy on the falling edge, so each rises on
+a rising edge and falls on a falling edge with no glitch. Asleep and through WAIT, ST stays high: the
+top plates sit on VCM and charge with it. RST_N low (asynchronous) puts every output at a known
+value: asleep, PD high, ST high.
+
+## The drawn core
+
+`make layout` runs layout/core.tcl in Magic, which draws bias and ota2 (layout/bias.tcl,
+layout/ota2.tcl) with the kit's device generators and writes build/layout/bias.gds and ota2.gds;
+nothing it makes is committed. A cell is rows of devices between tap bars: p+ in the substrate, n+
+in the n-well. In a row, gates rise on metal1 to metal2 tracks above the row, sources and drains
+fall to tracks below it; the tracks run right, across the guard ring, to one metal3 spine a net in a
+channel beside the rows, and the capacitors reach their spines on metal4. ota2's input pair is
+common-centroid (ABBA over BAAB), its mirrors interdigitated with dummies, Rz's strips side by side
+with a dummy strip at each end, Cc one MIM. Every port, and o1 and z, is labelled on metal3 in the
+top cell. signoff/core.toml checks both cells (DRC in KLayout and Magic, LVS, the loop on the
+extracted netlists), and signoff/gyrosar.toml simulates their extracted netlists (capacitance
+only) wherever a bench holds them.
+
+![bias](doc/bias.png) ![ota2](doc/ota2.png)
 
 ## Where things are
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells, one a file (hand-written schematics and symbols): bias, ota2, cdac, bpsw, topsw, vcm, comp, dinv |
-| spice/ | hand-written levels above them: refbuf.spice (bias + ota2 + VREFBUF decap), gyrosar.spice (the converter) |
+| xschem/ | leaf cells, one a file (hand-written schematics and symbols) |
+| spice/ | hand-written levels above them: refbuf, dac2, analog, gyrosar |
+| layout/ | the Magic script of the drawn core, and its picture script |
 | rtl/ | sar_ctrl.sv (synthesisable controller), sar_ctrl_ng.sv (its d_cosim view) |
-| benches/ | plain ngspice decks, the trim command bench, post scripts (pm.py, codes.py) |
-| signoff/ | gyrosar.toml (kind models), the locked gyrosar.limits.toml, pending |
-| tests/ | tests of the measurement scripts, their inputs (cases/), planted faults (faults/), runner |
-| docs/ | notes.md (each design failure, cause and fix), review.md (the review table: DR1-DR8 and their runs) |
-| doc/ | design_review.rst (the second reading of the plan, R2.1-R2.5, and what was done) |
+| benches/ | plain ngspice decks, the trim command bench, post scripts; crossings.toml for `make crossings` |
+| signoff/ | gyrosar.toml (kind models), core.toml (kind analog), the locked gyrosar.limits.toml, pending |
+| tests/ | tests of the measurement scripts, their inputs (cases/), planted faults (faults/), the runner |
+| doc/ | design_review.rst (the review table), notes.md (each design failure, cause and fix), benches.md (what each bench runs and prints), the core's pictures |
 
 ## Status
 
 The sign-off's verdict is SIGNOFF OPEN at best while anything stands in signoff/pending, and OPEN is
-not a sign-off. Not built yet: the real-number model (enob, enob_stretch, model_agree, and the
-refsettle bench of DR7), the controller's self-checking bench and reset test (logic_bench,
-logic_reset), its flow (flow_*), the drawn core, the datasheet, and three of the four planted faults.
-Open on what is built: comp_offset is drawn at tt only; whole-circuit runs with a mismatched
-comparator (so that the trim has an offset to remove) have not been run; a whole-circuit dc run takes
-3.5-4.5 minutes beside seven others (CI on d9f3d68), over the 2 minutes aimed at. signoff/pending lists each, and CI
-prints it whole.
+not a sign-off. Not built yet: the real-number model (enob, enob_stretch, model_agree), the
+controller's self-checking bench and reset test (logic_bench, logic_reset), its flow (flow_*), the
+datasheet, and the planted faults of the model and of the controller. Open on what is built, each
+with its figure in signoff/pending: the first code at ff_hot is 2 LSB off at code 1021, where the design aims at 1 (kickback_ends);
+node L dips below VSSA for about a nanosecond at each track start (l_track_dip); the trim's residual
+reaches 1.30 mV at ff_hot against a budget of 1.0 (trim_nearest_code); the wake row runs with a
+matched converter (wake_mismatch); the refsettle bench does not yet print the VREFBUF node's
+capacitance range (refsettle); and the design run with WAIT cut short still shows no wrong code
+(dr6_wait_cut). CI prints the pending list whole.

@@ -231,3 +231,40 @@ frequency, where it must lie within +-90 deg (negative feedback at DC), and inte
 the crossing. It prints no figure and exits non-zero on a missing or garbled file, on frequencies
 that do not rise, on a loop that is not negative feedback at DC, on no crossing, or on more than one
 crossing.
+
+## benches/trim.py
+
+The command bench of the trim rows (comp_offset, comp_offset_raw, comp_offset_ss, comp_offset_ff):
+once for each corner and mismatch sample it fills the two templates below with signoff's header
+and netlist, runs them, and prints raw_offset_mv (signed), offset_mv (the residual's magnitude),
+residual_mv, trim_code, and the delvto of the input pair from each deck, which must agree. Both
+thresholds are found by bisection: a B-source integrating into 1 nF moves the input after each
+CLKC fall by 30 mV / 2^(n+1), down after Q = 1 and up after Q = 0, for 11 decisions (a 0.029 mV
+bracket), then two checks at +-0.1 mV that must give 1 and 0. It exits non-zero when a simulation
+fails, a file is missing or garbled, or a check fails.
+
+## benches/trim_raw.sp
+
+trim_raw: raw threshold of comp by bisection, TRIM 16, HS 0
+
+```
+Template of benches/trim.py, which fills the @...@ fields. Same mismatch sample as trim_ctrl.sp: the
+same header and seed, comp instantiated first and identically, then the same loads in the same order,
+and no other part with random parameters.
+```
+
+## benches/trim_ctrl.sp
+
+trim_ctrl: comp trimmed by the product's controller, one mismatch sample
+
+```
+Template of benches/trim.py, which fills the @...@ fields. Same mismatch sample as trim_raw.sp: the
+same header and seed, comp instantiated first and identically, then the same loads in the same order,
+and no other part with random parameters.
+rtl/sar_ctrl.sv in Icarus through d_cosim (build/rtl/sar_ctrl.vvp), as in the converter: ins {clk, rst_n,
+wake, comp}, outs {pd, samp, st, dp[9:0], clkc, trim[4:0], hs, dout[9:0], valid}. RST_N released at
+100 ns, WAKE up at 200 ns; both inputs on VCM through the wait and the search, which ends when HS falls.
+Then the trimmed threshold by bisection in the conversion frames that follow, at the code found, HS off;
+the run stops after the last check decision. The inputs are driven here: the floating top plates of a
+conversion and their kickback are seen only by the whole-circuit benches.
+```

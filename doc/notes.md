@@ -10,7 +10,7 @@ named.
    Cause: above the left-half-plane zero the loop gain flattens, so fu ran out to 60-100 MHz, onto
    the pole of o1 (1/(2 pi Rz Cgs6)). Fix: input pair cut to 10/2 and M6 to 48/1 (four 12/1).
 2. **PM at ff_hot, 5 pF, Rz x0.8, was 50-52 deg.** Cause: a low mirror pole, M3/M4 24/2 with
-   190 fF each. Fix: M3/M4 12/1, about +7 deg.
+   190 fF each. Fix: M3/M4 12/1, about +7 deg (now 12/2.5 and 12.2/2.5: note 8).
 3. **The bias core settled at 0.8 uA in a scratch netlist.** Cause: the kit's FET subcircuit ignores
    `mult`; only `m=` multiplies, so the beta multiplier's K was 1 (seen as 6 mV across the source
    resistor). Fix: `m=` on the kit device (the kit's xschem symbols write both).
@@ -25,6 +25,37 @@ named.
    below the pole (11.2 against 12.6 MHz); the margin there is 74 deg.
 7. **The IB ammeter rang by +-0.5 uA asleep** in the start-up bench: trapezoidal ringing, not the
    circuit. Fix: gear integration in benches/startup.sp.
+
+8. **ota2's input offset spread was sigma 3.21 mV at tt** (bufregions, 30 fixed-seed samples,
+   schematic; range -7.52 to +7.79 mV; M1/M2 10/2, M3/M4 12/1). In the converter (dc, tt, four
+   mismatch samples) sample 1's VREFBUF sat 7.56 mV low and gave 62 and 1005 for 65 and 1002
+   (3 LSB, dc_mismatch): the converter's gain follows VREFBUF. Cause, from a sweep: the lvt mirror's
+   VT mismatch (10.9 mV um, against 3.4 for the pair's nfet_01v8) reaches the input as
+   dVT x gm3/gm1, with gm3/gm1 = 0.69. With a 40/8 pair, so that the pair's own share is small, the
+   mirror alone gave 3.15 (12/1), 1.62 (12/2), 1.05 (12/3) and 0.80 (6/4) mV: it falls as 1/L
+   and hardly with W (6/3, 8/3 and 12/3 gave 1.05, 1.07 and 1.05 mV). Attempts (bufloop and
+   bufregions, schematic, at ff_hot, 5 pF, Rz x0.8 unless named):
+   - Mirror 6/4 (high VSG): d1 fell to 0.82 V at tt while o1 stayed at M6's 1.15 V; M4 left
+     saturation at ff_hot (VDS - VDSAT -44 mV), the offset with no mismatch was +2.6 mV at tt and
+     +7.1 mV at ff_hot, and the DC gain at ff_hot 59 dB. The mirror's W/L stays near 4 to 5.
+   - With a 20/4 pair: mirror 12/3, 16/3, 16/4 gave 48.1, 46.6, 43.2 deg (sigma 1.12, 1.11,
+     0.89 mV). Cause: the mirror pole, gm3 over Cgg3 + Cgg4.
+   - With mirror 12/3: pair 10/2, 14/2.8, 20/4 gave 51.8, 50.6, 48.1 deg (sigma 1.44, 1.23, 1.12
+     mV). With mirror 12/2.75, a higher-gm pair, 18/1.8 and 24/2.4, gave 49.2 and 47.6 deg (sigma
+     1.20, 1.07 mV).
+   - M6 shorter at the same W/L: L 0.5 and 0.7 gained 5.5 and 3.6 deg but cost DC gain at ff_hot
+     (56.4 and 64.1 dB against 68.1) and lifted o1; L 0.9 gained 0.7 deg on the extracted core for
+     2.1 dB of gain at ff_hot. Not taken.
+   - The extracted core costs 2.0 to 2.4 deg against the schematic at the worst point.
+   Fix: M1/M2 12/2.4, M3 12/2.5, M4 12.2/2.5, M6 unchanged: sigma 1.49 mV (range -3.34 to +3.00
+   mV); core_pm on the extracted core 51.1 deg (58.5 before); DC loop gain, extracted, 75.1 / 75.1
+   / 69.4 dB at tt / ss_cold / ff_hot (68.9 / 68.6 / 67.0 before). The mirror at L = 2.5 puts d1
+   0.11 V below o1 (tt), which gave +0.84 mV of offset with equal halves; M4 1.7 % wider than M3
+   brings the offset with no mismatch to -0.30 / -0.30 / +0.10 mV (-0.33 / -0.30 / -0.32 before).
+   Converter, dc at levels 1 and 8, four samples: at most 1 LSB at tt and at ss_cold (VREFBUF
+   -3.46 to +0.62 and -3.38 to +0.73 mV). Not reached: sigma 1.2 mV, which would keep three sigma
+   of the gain error under 2 LSB at the range's ends; mirror L = 2.75 gave 1.39 mV with 50.1 deg
+   on the extracted core, too thin a margin for buf_pm.
 
 ## cdac, bpsw, topsw
 
@@ -106,6 +137,32 @@ named.
    load and their track kicks cancel between the halves. VCM at the trim's start: 0.5835 V against
    0.5857 V final (ss_cold, scratch run with the comparator not yet drawn).
 
+## Trim bench
+
+1. **The trim bench cost about 158-195 CPU-s a sample** (30 samples at tt), most of it in two slow
+   input ramps that read the raw and the trimmed threshold one 0.15-0.25 mV step a decision. Fix:
+   both thresholds by bisection inside one run each: a B-source integrating into 1 nF moves the
+   input after each CLKC fall by 30 mV / 2^(n+1), down after Q = 1 and up after Q = 0 (11
+   decisions, a 0.029 mV bracket), then two checks at +-0.1 mV that must give 1 and 0. Before and
+   after, the same 30 seeds (`signoff sim ... trim --corner tt -j 1`, 2026-12-25, the machine at
+   load 8-13): 5842 CPU-s with the ramps, 488.5 CPU-s with bisection; every sample the same trim
+   code, every new threshold inside the ramp's own interval (widest difference 0.12 mV, under the
+   ramp's step); worst residual 1.042 and 1.020 mV, raw sigma 2.608 and 2.617 mV.
+2. **A residual read with the bench's 50 % clock came out 0.63 mV where the ramp had read 0.67-0.82
+   mV** (tt sample 5). Cause: the comparator's threshold depends on the clock's timing. Fix: the
+   residual is read in the controller's own conversion frames, as the ramp was (0.699 mV).
+3. **The first decision after the operating point can be wrong** (ff_hot sample 3 said 1 at 0 mV
+   with a +0.414 mV threshold; the check caught it). Fix: two warm-up decisions not counted. The
+   comparator also remembers its previous decision by about 0.03 mV; the checks allow 0.06 mV.
+4. **The search's last vote was taken for a bisection step** (its CLKC falls half a cycle after HS
+   falls, and moved the input 15 mV). Fix: the bisection waits for HS low for 100 ns.
+5. **The trim lands one code high when the threshold sits 0.90-1.19 mV above zero** (ff_hot sample
+   2: 1.304 mV residual where the code below gives 0.63 mV). Cause: HS shifts the threshold by 1.19
+   mV against a 1.80 mV step (0.66 of it), chosen above half a step so that a gap widened by the
+   slices' mismatch still lands within 1.5 mV. Not mended: the residual stays under the 1.5 mV
+   limit at every corner (1.020 / 1.062 / 1.304 mV at tt / ss_cold / ff_hot), over the 1.0 mV
+   budget; listed (trim_nearest_code).
+
 ## Comparator kickback in the converter
 
 1. **dc at tt missed at level 8 (999 for 1002) while the comparator bench met every figure.** An
@@ -128,7 +185,9 @@ named.
    other code run exact at every corner (first bench). A scratch copy with an ideal comparator (the
    sign of TOP_N - TOP_P at the CLKC rise, through a d_dff, no kickback) gave 2 and 1021 there: the
    comparator's kickback, with its input-dependent offset, still makes up to 1 LSB at the ends of
-   the range at ff_hot. Not mended: the row (dc_first) holds 2 LSB and the error sits at the ends.
+   the range at ff_hot; with ota2 resized for offset (ota2, note 8) it reads 1019 for 1021 (2 LSB),
+   and the ideal comparator still gives 2 and 1021 there. Not mended: the row (dc_first) holds
+   2 LSB and the error sits at the range's ends at ff_hot (listed: kickback_ends).
 
 ## A whole-circuit run that never finished
 
@@ -156,7 +215,8 @@ named.
      (DR9): dc at tt, level 5, old (git archive of 91a0bb3) and new side by side on the same
      machine (`signoff sim ... dc --corner tt --at level=5`, 2026-12-25): 239 CPU-s, code 593
      before; 122 CPU-s, code 592 (the level's own code) after.
-   - The trim bench's raw offset and residual by bisection: @TRIM_NOTE@
+   - The trim bench's raw offset and residual by bisection (trim bench, note 1): 5842 CPU-s for
+     30 samples before, 488.5 after, the same codes and residuals.
    - WAIT stays 24 cycles: the settling run at ss_cold (review table, DR12) leaves VCM 16 mV short
      at 1.5 us, and the dc runs already cost less than the 100 s aimed at.
    Clean-clone CI after the steps: @CI_NOTE@
