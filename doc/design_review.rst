@@ -14,6 +14,9 @@ covers it, and its status. The cases come from four readings:
   changed plan (the README's block, sampling and timing tables: the CDAC's sampling, the shared
   bottom-plate phases, node L's switch, the wake timing) and worked cases through it by hand
   before it was built. No simulation was run for that reading; each case's run came after.
+- R4.1-R4.3, a second reviewer with no part in the design, who read only the specification and the
+  same README sections after two later changes (L's switch moved onto TN; ota2 sized for offset),
+  by hand, after those changes were built.
 
 Unless a row names another source, a figure is from the schematic (xschem netlists of the leaf
 cells with estimated wire loads) through ``signoff sim`` or ``signoff run`` on 2026-12-25, at the
@@ -154,8 +157,8 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - first bench, tt, code 700: 278 CPU-s before (one run, 2026-12-25, before the change), about
        60-70 s after (eight runs at tt, four side by side: 8 runs in about 160 s of wall time); dc
        at ss_cold 615 CPU-s for eight runs, ff_hot 904 CPU-s for eight. Trim bench, the same 30 seeds at tt: 5842 CPU-s with the ramps, 488.5 with bisection, the same trim codes and residuals. Clean-clone
-       CI: @CI_CPU@
-     - @CI_STATUS@
+       CI: clean-clone `.ci/run` of commit 959c2f1 under `time`, empty HOME, 8 cores, 2026-12-25: 15.4 min wall (924 s), 6,995 s user + 82 s system = 118 CPU-minutes (227 on 91a0bb3); CI itself printed 117.9 min; 68 passed, 0 failed; signoff run signoff/gyrosar.toml 906 s, SIGNOFF OPEN, every figure the same as in the results table; dc runs 89-140 s each, first 103-128 s, wake 249-274 s, power 161 s, pd 71-83 s, eight to ten side by side
+     - met: 118 CPU-minutes against 150, 15.4 min against 30 on 8 cores
    * - DR12
      - one-cycle trim comparisons can't keep DR1 (CLKC must fall after the register edge)
      - high
@@ -316,6 +319,39 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - the README names one: dinv cells from DP; the controller's dn output is unused in the
        converter
      - reading
+     - met
+
+   * - R4.1
+     - with L's switch on TN, L keeps its charge only if that switch is off before EN lets the
+       plates move at the end of the track: a fraction f of the N half's first-trial swing seen by L
+       while held costs about f x 32 LSB of offset on every code, which the trim (run with TOP on
+       VCM) does not remove
+     - medium
+     - none yet: bpph's gap between TN's fall and EN's rise is 0.91 ns at ff_hot, 1.12 at tt and
+       1.49 at ss_cold (bpsw bench, 50 % points), and the lvt switch conducts until TN is below
+       about 0.35 V
+     - no converter run shows a common offset: dc at 24 levels exact but one (1 LSB at ff_hot,
+       level 8), the first codes at 12 points exact but the range's ends at ff_hot (DR10), both
+       signs of error there. The direct test (TOP_N after the first trial against a copy with L
+       released at the ST fall, fast-hot at 1.7 V and slow-cold) has not been run
+     - listed (l_release_gap)
+   * - R4.2
+     - buf_pm's 1-5 pF may leave out the VREFBUF decap, or cover the CDAC only to 1.5-2 pF
+     - high if so
+     - none needed: bufloop's cload is the whole VREFBUF node, and the design's node holds the decap
+       (2.6-3.3 pF over the cap corners), the CDAC with its switches (about 0.7 pF), vcm's divider
+       cap in series (about 0.4 pF) and the wire (0.08 pF): about 3.7 to 4.5 pF, inside the sweep.
+       M6's headroom at 1.7 V is run at ss_cold (66.2 deg) and at the ff_hot_1v7 crossing (50.77
+       deg, extracted)
+     - bufloop at 1-5 pF, every corner, extracted (signoff run): 51.11 deg worst; crossings
+     - met; the node's range from the netlist is listed (refsettle)
+   * - R4.3
+     - the README's range of L, about 0 to 1.35 V, is loose (charge balance gives -0.02 to 1.18 V),
+       and it did not say that L floats through WAIT and the trim
+     - low
+     - the sampling table names L's state in WAIT and the trim; the range stays as measured
+     - cdac bench: up to 1.34 V at tt and 1.40 V at ff_hot (frame B, with each plate stepped alone
+       from a track at 1.2 V); dc runs 1.19-1.32 V
      - met
 
 Crossings

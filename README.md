@@ -23,7 +23,9 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 
 Figures from `signoff run signoff/gyrosar.toml` on the tree of this commit (2026-12-25, 829 s on 8
 cores, 6,469 CPU-s; report in build/signoff/gyrosar/report.json) and `signoff run signoff/core.toml`
-(2026-12-25). Worst over the corners and points each row runs at, unless a corner is named. Source: "extracted"
+(2026-12-25). The clean-clone CI run of commit 959c2f1 (`.ci/run` under `time`, empty HOME, 8
+cores) gave the same figures in 15.4 minutes and 118 CPU-minutes (user 6,995 s, system 82 s);
+68 passed, 0 failed. Worst over the corners and points each row runs at, unless a corner is named. Source: "extracted"
 is the drawn bias and ota2 (layout/core.tcl, extracted by Magic, capacitance only) with every other
 cell on its schematic; "schematic" is the xschem netlists with their estimated wire loads; "whole"
 is spice/gyrosar.spice, which holds bias and ota2 as drawn and the rest as schematics.
@@ -65,7 +67,7 @@ Magic, LVS match for bias (18 devices) and ota2 (35 devices), the planted layout
 
     make          netlists the leaf cells, builds the controller for d_cosim, draws the reference
                   core, then converts the eight DC levels at tt on transistors and prints their codes
-                  (a 5.5 us transient a level, about 1 to 2 minutes each, run side by side)
+                  (a 5.5 us transient a level: 92-113 s each with eight to ten side by side in CI)
     make test     the tests of the project's measurement scripts, the build, `signoff run` on each
                   configuration in signoff/, the pending list, the CPU time (.ci/run calls this)
 
@@ -121,12 +123,15 @@ Both halves sample at once, the P half on VINP and the N half on VINN.
 | TOP | VCM while ST is high | floats from the ST fall, the sampling instant |
 | L | VSSA (its switch on TN) | floats from TN's fall, half a cycle after TOP |
 | L asleep (PD high) | VSSA (its switch on PD) | - |
+| L in WAIT and the trim | floats (TN and PD low); TOP is on VCM, so it holds nothing | - |
 
 Only the MSB side takes the input: 32 Cu of the 33 Cu that TOP sees (31 Cu, BS, and the bridge's
 1 Cu), so each half's full scale is about +-0.6 V around its track level, and the differential one
 +-1.2 V. L's charge is set at every sample with its plates on VSSA, so no memory of the previous code
 or of the time before the first conversion stays on it, and after the track L follows its plates
-inside about 0 to 1.35 V. BD on the N half goes to VREF after the track, so that the code boundaries
+inside about 0 to 1.35 V. At each track start, L of the N half dips below VSSA for about 1 ns (down
+to -0.16 V at tt, -0.22 V at worst) as its plates fall while its switch closes; L is being set then
+(listed in signoff/pending as l_track_dip). BD on the N half goes to VREF after the track, so that the code boundaries
 fall at VINP - VINN = -1.2 V + code x 2.34 mV.
 
 ## Timing
@@ -185,8 +190,10 @@ The sign-off's verdict is SIGNOFF OPEN at best while anything stands in signoff/
 not a sign-off. Not built yet: the real-number model (enob, enob_stretch, model_agree), the
 controller's self-checking bench and reset test (logic_bench, logic_reset), its flow (flow_*), the
 datasheet, and the planted faults of the model and of the controller. Open on what is built, each
-with its figure in signoff/pending: the first code at ff_hot is 2 LSB off at code 1021, where the design aims at 1 (kickback_ends);
-node L dips below VSSA for about a nanosecond at each track start (l_track_dip); the trim's residual
+with its figure in signoff/pending: the first code at ff_hot is 2 LSB off at code 1021, where the
+design aims at 1 (kickback_ends); node L dips below VSSA for about a nanosecond at each track start
+(l_track_dip); L's release before the plates move at the track's end is not tested directly
+(l_release_gap); the trim's residual
 reaches 1.30 mV at ff_hot against a budget of 1.0 (trim_nearest_code); the wake row runs with a
 matched converter (wake_mismatch); the refsettle bench does not yet print the VREFBUF node's
 capacitance range (refsettle); and the design run with WAIT cut short still shows no wrong code

@@ -219,4 +219,5 @@ named.
      30 samples before, 488.5 after, the same codes and residuals.
    - WAIT stays 24 cycles: the settling run at ss_cold (review table, DR12) leaves VCM 16 mV short
      at 1.5 us, and the dc runs already cost less than the 100 s aimed at.
-   Clean-clone CI after the steps: @CI_NOTE@
+   Clean-clone CI after the steps, with the rows added here (the first codes, mismatch, the trim
+   at two more corners, refsettle, the drawn core): clean-clone `.ci/run` of commit 959c2f1 under `time`, empty HOME, 8 cores, 2026-12-25: 15.4 min wall (924 s), 6,995 s user + 82 s system = 118 CPU-minutes (227 on 91a0bb3); CI itself printed 117.9 min; 68 passed, 0 failed; signoff run signoff/gyrosar.toml 906 s, SIGNOFF OPEN, every figure the same as in the results table; dc runs 89-140 s each, first 103-128 s, wake 249-274 s, power 161 s, pd 71-83 s, eight to ten side by side.
