@@ -63,17 +63,19 @@ crossings: netlists rtl layout
 # copy's own draws them), so that the trim has an offset to remove, first with the product's WAIT,
 # then on the same samples with WAIT cut to 4 cycles. A sample with no wake_us under the cut, where
 # the product's WAIT gives one, shows that the bench catches a WAIT that ends too soon; signoff exits
-# 1 for a run with no figure, which make lets pass here (a leading '-')
+# 1 for a run with no figure, which make lets pass here (a leading '-'). Seed 11: a draw whose
+# samples 4 and 7 need trim code 18 at ss_cold (dc at level 8, signoff sim --samples 8 --seed 11)
+DR6_SEED := 11
 dr6-wait4: netlists rtl layout
 	rm -rf $(BUILD)/dr6 && mkdir -p $(BUILD)/dr6/build
 	cp -r signoff benches spice $(BUILD)/dr6/
 	cp -r $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/layout $(BUILD)/dr6/build/
 	printf '\n[[spec]]\nname = "wake_mismatch"\nfigure = "wake.wake_us"\nmax = 6.0\nsamples = 4\n' \
 	  >> $(BUILD)/dr6/signoff/gyrosar.toml
-	-cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold --samples 4 --out out-wait24
+	-cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold --samples 4 --seed $(DR6_SEED) --out out-wait24
 	sed -i 's#build/rtl/sar_ctrl.vvp#build/rtl/sar_ctrl_wait4.vvp#' $(BUILD)/dr6/spice/gyrosar.spice
 	grep -q sar_ctrl_wait4.vvp $(BUILD)/dr6/spice/gyrosar.spice
-	-cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold --samples 4 --out out-wait4
+	-cd $(BUILD)/dr6 && signoff sim signoff/gyrosar.toml wake --corner ss_cold --samples 4 --seed $(DR6_SEED) --out out-wait4
 
 # the controller for ngspice's d_cosim (Icarus): WAIT as set in rtl/sar_ctrl.sv, and a copy with
 # WAIT cut to 4 cycles for the design run that shows the wake bench times a correct code (DR6)

@@ -86,11 +86,12 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        WAIT set from VCM and VREFBUF settling (DR12)
      - wake bench at each corner (signoff run): 5.059 us at tt, ss_cold and ff_hot, three codes
        seen each. Design run ``make dr6-wait4`` at ss_cold with four fixed-seed mismatch samples
-       (2026-12-25, resized ota2): WAIT 24 gave 5.059 us and WAIT 4 gave 3.809 us on every sample,
-       every code right. With the first ota2 both WAITs gave 1005 for 1002 on sample 1 (its
-       VREFBUF offset, R2.2) and the same codes on the others. The wake bench prints no analog
-       figure beside its times, so signoff could not tell the samples apart. The bench's handling
-       of a wrong first code is tested on written waveforms (tests/test_codes.py)
+       of seed 11, whose samples 4 and 7 need trim code 18 in the dc bench at ss_cold (the wake deck
+       holds the same netlist, so its draw is expected to match; the wake bench prints no trim code
+       to confirm it): WAIT 24 gave 5.059 us and WAIT 4 gave 3.809 us on every sample, every code
+       right (2026-12-25, resized ota2). With the default seed and the first ota2, both WAITs gave
+       1005 for 1002 on sample 1 (its VREFBUF offset, R2.2). The bench's handling of a wrong first
+       code is tested on written waveforms (tests/test_codes.py)
      - wake met; no run yet shows a WAIT too short (listed: dr6_wait_cut)
    * - DR7
      - a CDAC step dips a VREFBUF node of about 1 pF too far to settle in 125 ns
