@@ -1,20 +1,5 @@
 * dc: first code after a wake at one DC level
 .param level=1
 .include levels.inc
-.param tw1=150n tw2=1 tw3=2
-.include gyrosar_tb.inc
-
-.control
-save v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.xa.vrefbuf) v(vrefin)
-tran 0.5n 5.5u
-let tc = tcode
-echo "$&tc" > target.txt
-set wr_singlescale
-set wr_vecnames
-wrdata codes.dat v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-wrdata nodes.dat v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.xa.vrefbuf) v(vrefin)
-.endc
+.include first_run.inc
 .end

@@ -41,46 +41,31 @@ rdp2 dpxs dp2 50
 rdp1 dpxs dp1 50
 rdp0 dp0s dp0 50
 
-* the analog core as wired in spice/analog.spice, less the comparator
-
-* reference buffer and VCM
-xref vdda 0 pd vrefin vrefbuf rzt1 rzt0 refbuf
-xvcm vrefbuf 0 pd vcm vcm
-* VREFBUF wire to the 24 plate switches and the VCM divider (estimate)
-cw_vref vrefbuf 0 60f
-
-* N half's plate codes: DN = not DP
-xdn9 vdda 0 dp9 dn9 dinv
-xdn8 vdda 0 dp8 dn8 dinv
-xdn7 vdda 0 dp7 dn7 dinv
-xdn6 vdda 0 dp6 dn6 dinv
-xdn5 vdda 0 dp5 dn5 dinv
-xdn4 vdda 0 dp4 dn4 dinv
-xdn3 vdda 0 dp3 dn3 dinv
-xdn2 vdda 0 dp2 dn2 dinv
-xdn1 vdda 0 dp1 dn1 dinv
-xdn0 vdda 0 dp0 dn0 dinv
-
-* both halves
-xd vdda 0 vinp vinn vrefbuf vcm pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 topp topn lp ln dac2
-
-* comparator inputs (estimate, until comp is characterised)
-ccmpp topp 0 10f
-ccmpn topn 0 10f
+* the analog core, its comparator idle (TRIM 16): only its inputs load the top plates; one CLKC
+* pulse while the top plates sit on VCM takes its latch off the balanced operating point
+vclkc clkc 0 pwl(0 0 10n 0 11n {vdd} 30n {vdd} 31n 0)
+vtrim4 trim4 0 {vdd}
+vtrimx trimx 0 0
+vhs hs 0 0
+xa vdda 0 vrefin vinp vinn rzt1 rzt0 pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ clkc trim4 trimx trimx trimx trimx hs q analog
+cq q 0 5f
 
 .include $ROOT/spice/refbuf.spice
 .include $ROOT/spice/dac2.spice
+.include $ROOT/spice/analog.spice
 
 .control
 set num_threads=1
-save v(vrefbuf) v(vrefin) v(samp) v(dp9) i(vdd)
+save v(xa.vrefbuf) v(vrefin) v(samp) v(dp9) i(vdd)
 tran 0.05n 1000n 0 0.5n
 
-* the operating point must be the running buffer; VDDA current there
-let v0 = v(vrefbuf)[0]
+* the operating point must be the running buffer
+let v0 = v(xa.vrefbuf)[0]
 let voff_mv = (v0 - v(vrefin)[0]) * 1e3
-let idd_ua = -i(vdd)[0] * 1e6
+* VDDA current while tracking, after the CLKC pulse
+meas tran idd_avg avg i(vdd) from=40n to=50n
+let idd_ua = -idd_avg * 1e6
 echo "voff_mv = $&voff_mv"
 echo "idd_ua = $&idd_ua"
 if abs(voff_mv) > 20
@@ -89,7 +74,7 @@ if abs(voff_mv) > 20
 end
 
 * VREFBUF, SAMP and DP9 for benches/settle.py (error 125 ns after each step, in LSB)
-let vb = v(vrefbuf)
+let vb = v(xa.vrefbuf)
 let samp = v(samp)
 let dp9 = v(dp9)
 set wr_singlescale

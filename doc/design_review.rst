@@ -97,8 +97,10 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - a CDAC step dips a VREFBUF node of about 1 pF too far to settle in 125 ns
      - high
      - a fixed MIM decap on VREFBUF, 2 x 27 x 27 um (2.95 pF); buf_pm swept over 1-5 pF
-     - refsettle bench (row refsettle_err, IB from the bias cell): err_lsb 0.011 (tt), 0.028
-       (ss_cold), 0.008 (ff_hot), limit 0.25 (signoff run). The planted fault decap_m20 (m=20 for
+     - refsettle bench (row refsettle_err, IB from the bias cell, the analog core with its idle
+       comparator): err_lsb 0.009 (tt), 0.026 (ss_cold), 0.009 (ff_hot), limit 0.25 (``signoff sim``
+       after the bench took the core whole; 0.011 / 0.028 / 0.008 in the signoff run before, with
+       10 fF standing for the comparator). The planted fault decap_m20 (m=20 for
        m=2, 29.5 pF) gives 0.89 to 4.27 LSB and fails the row. A decap of about 30 fF still gave
        0.042 LSB at ss_cold (first ota2), so the decap keeps the node inside buf_pm's
        1-5 pF rather than the 125 ns settling; the node's capacitance range over codes and phases is
@@ -225,8 +227,8 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - the buffer benches left out the bias
      - medium
      - bufloop and refsettle hold the transistor bias cell at the same corner
-     - IB 14.1 / 19.9 / 27.5 uA at ss_cold / tt / ff_hot (bufloop); refsettle's VDDA current 75.4 /
-       104.9 / 143.3 uA
+     - IB 14.1 / 19.9 / 27.5 uA at ss_cold / tt / ff_hot (bufloop); refsettle's VDDA current while
+       tracking 76.6 / 107.5 / 146.3 uA
      - met
    * - R2.5
      - a majority vote on the last trim bit leaves half the boundaries to noise

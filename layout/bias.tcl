@@ -29,10 +29,7 @@ set rowright 0
 set top [resrow 1.2 [expr {$y + 1.0}] {
     {bias_rs VSSA VSSA} {bias_rs ns VSSA} {bias_rs VSSA VSSA}
 } {ns VSSA} {VSSA}]
-set xres [expr {$rowright + 1.0}]
-tracks [expr {$xres - 0.3}]
-ring p 0 $y $xres [expr {$top + 1.0}] {}
-set y [expr {$top + 2.5}]
+resring
 
 # NMOS: one p+ ring, a bar between rows
 set y0 $y

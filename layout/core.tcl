@@ -292,6 +292,15 @@ proc rowgap {kind} {
     bar $kind 0 $y $xr [expr {$y + 0.6}]
 }
 
+# the resistor row's tracks and its p+ ring; the next section starts above it
+proc resring {} {
+    global rowright y top
+    set xres [expr {$rowright + 1.0}]
+    tracks [expr {$xres - 0.3}]
+    ring p 0 $y $xres [expr {$top + 1.0}] {}
+    set y [expr {$top + 2.5}]
+}
+
 # ---- the cells ----
 # Magic exits 0 after a script error, so an error here ends it with exit 1 (and no GDS of that cell)
 foreach cell {ota2 bias} {

@@ -42,10 +42,7 @@ jump 4 5 -1
 jump 5 6 1
 jump 7 8 -1
 jump 8 9 1
-set xres [expr {$rowright + 1.0}]
-tracks [expr {$xres - 0.3}]
-ring p 0 $y $xres [expr {$top + 1.0}] {}
-set y [expr {$top + 2.5}]
+resring
 
 # NMOS: one p+ ring, a bar between rows
 set y0 $y

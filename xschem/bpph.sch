@@ -15,9 +15,10 @@ Logic PMOS at L >= 0.25 for ff_hot leakage.} -400 -500 0 0 0.2 0.2 {}
 T {input gate: SAMP -> sb} -20 -120 0 0 0.2 0.2 {}
 T {G1 = NAND2(sb, TP) -> e1; e1 -> EN -> ENB drive 24 gate inputs each (~70 fF with wire).} 480 -120 0 0 0.2 0.2 {}
 T {x1..x3: ENB delayed and inverted. G2 = NOR2(sb, x3) -> tge: the gates may close.} 980 -120 0 0 0.2 0.2 {}
-T {TN: 4/0.25 + 2/0.15 into 24 lvt NMOS 4/0.15 (~0.2 pF with the TP driver and wire).
-TP: 12/0.25 + 6/0.15 into 24 lvt PMOS 8/0.35 (~0.7 pF): edges of ~1-2 ns; TP follows TN,
-so TP high means every gate is off.} -20 560 0 0 0.2 0.2 {}
+T {TN: 4/0.25 + 2/0.15 into 24 lvt NMOS 4/0.15 and the two L switches 8/0.15 of dac2
+(~0.25 pF with the TP driver and wire).
+TP: 12/0.25 + 6/0.15 into 24 lvt PMOS 8/0.35 and the two L dummies 4/0.15 (~0.75 pF): edges of
+~1-2 ns; TP follows TN, so TP high means every gate and L's switch are off, and EN waits for it (G1).} -20 560 0 0 0.2 0.2 {}
 T {Cw1..Cw4: estimated wire loads (schematic only): TN, TP, EN, ENB each run past both halves' 12
 switch cells (~300 um of met2 at ~0.08 fF/um).} 800 560 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}

@@ -21,7 +21,7 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 
 ## Results
 
-Figures from `signoff run signoff/gyrosar.toml` on the tree of this commit (2026-12-25, 829 s on 8
+Figures from `signoff run signoff/gyrosar.toml` on the tree of commit 959c2f1 (2026-12-25, 829 s on 8
 cores, 6,469 CPU-s; report in build/signoff/gyrosar/report.json) and `signoff run signoff/core.toml`
 (2026-12-25). The clean-clone CI run of commit 959c2f1 (`.ci/run` under `time`, empty HOME, 8
 cores) gave the same figures in 15.4 minutes and 118 CPU-minutes (user 6,995 s, system 82 s);
@@ -44,7 +44,7 @@ is spice/gyrosar.spice, which holds bias and ota2 as drawn and the rest as schem
 | dc_first (own) | <= 2 LSB | 2 LSB (ff_hot code 1021: 1019; ff_hot code 2: 3; 0 at the other 10) | every corner, codes 2, 444, 700, 1021 | whole | first |
 | dc_mismatch (own) | <= 2 LSB | 1 LSB (sample 3: 64 for 65, 1003 for 1002; trim codes 16, 16, 15, 16) | tt, levels 1 and 8, 4 mismatch samples | whole | dc |
 | comp_offset_ss, comp_offset_ff (own) | <= 1.5 mV | 1.062 mV, 1.304 mV | ss_cold, ff_hot, 10 mismatch samples each | schematic (comp) | trim |
-| refsettle_err (own) | <= 0.25 LSB | 0.028 LSB (0.011 tt, 0.008 ff_hot) | every corner | extracted bias, ota2 with the CDAC's schematic | refsettle |
+| refsettle_err (own) | <= 0.25 LSB | 0.028 LSB (0.011 tt, 0.008 ff_hot); 0.026 after the bench took the analog core whole (signoff sim) | every corner | extracted bias, ota2 with the rest on schematics | refsettle |
 | core_pm (signoff/core.toml) | >= 50 deg | 51.11 deg (signoff run signoff/core.toml, 2026-12-25) | ff_hot, 5 pF, Rz x0.8 | extracted | bufloop |
 | enob, enob_stretch | >= 8.8 bit, 9.3 stretch | not measured: the model is not built yet | - | - | pending |
 | model_agree | <= 1 LSB | not measured: the model is not built yet | - | - | pending |

@@ -154,7 +154,8 @@ Sets tcode (the target code) and vdiff (VINP - VINN at its centre); needs level 
 ```
 ## benches/dc.sp and benches/first.sp
 
-The first code after a wake, whole converter on transistors, controller in the loop: reset, wake at
+Both set the input and include benches/first_run.inc, the run they share. The first code after a
+wake, whole converter on transistors, controller in the loop: reset, wake at
 150 ns, WAIT, the offset trim, one frame. dc puts the input at one of the eight DC levels
 (benches/levels.inc); first at the centre of any code (`.param code`). Both save the DOUT and VALID
 waveforms (codes.dat), and node L of both halves with the trim nets TRIM4..TRIM0 (nodes.dat).
@@ -203,11 +204,12 @@ l_min_v, l_max_v   lowest and highest voltage of either node L over both frames
 
 ## benches/refsettle.sp
 
-The analog core less the comparator (refbuf with the real bias cell, vcm, bpph, both CDAC halves
-with their switches), driven by ideal logic: the MSB trial after a track at mid-scale, bit 8 after a
-rejected MSB, and the reset of every plate to the track state from code 1023. benches/settle.py
-reads VREFBUF 125 ns after each step, against its value at the operating point, and prints
-err_msb_lsb, err_b8_lsb, err_reset_lsb and err_lsb, the worst (1 LSB = 2.34 mV).
+The analog core (spice/analog.spice: refbuf with the real bias cell, vcm, both CDAC halves with
+their switches, the comparator idle at TRIM 16 after one CLKC pulse), driven by ideal logic: the
+MSB trial after a track at mid-scale, bit 8 after a rejected MSB, and the reset of every plate to
+the track state from code 1023. benches/settle.py reads VREFBUF 125 ns after each step, against its
+value at the operating point, and prints err_msb_lsb, err_b8_lsb, err_reset_lsb and err_lsb, the
+worst (1 LSB = 2.34 mV). idd_ua is the VDDA current while tracking.
 
 ## benches/bufregions.sp
 

@@ -163,6 +163,18 @@ named.
    limit at every corner (1.020 / 1.062 / 1.304 mV at tt / ss_cold / ff_hot), over the 1.0 mV
    budget; listed (trim_nearest_code).
 
+## refsettle bench
+
+1. **The bench wired the analog core a second time, with 10 fF standing for the comparator.** Fix:
+   it instantiates spice/analog.spice itself, the comparator idle at TRIM 16. err_lsb 0.009 /
+   0.026 / 0.009 at tt / ss_cold / ff_hot against 0.011 / 0.028 / 0.008 before (signoff sim).
+2. **With the idle comparator, VDDA read 224 uA at ff_hot, 81 uA above the same bench without it**,
+   while the comparator bench reads 7 nA with CLKC low. Cause: the operating point leaves the
+   comparator's latch balanced, drawing current through both sides, and with CLKC never rising
+   nothing unbalances it. Fix (bench): one CLKC pulse at 10-30 ns while the top plates sit on VCM,
+   and the current read as the mean over 40-50 ns: 107.5 / 76.6 / 146.3 uA at tt / ss_cold /
+   ff_hot.
+
 ## Comparator kickback in the converter
 
 1. **dc at tt missed at level 8 (999 for 1002) while the comparator bench met every figure.** An
