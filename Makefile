@@ -12,7 +12,7 @@ NETLISTS   := $(SCH:xschem/%.sch=$(BUILD)/xschem/%.spice)
 XHOME      := $(abspath $(BUILD)/xhome)
 
 .PHONY: all netlists rtl layout layout-png levels test comp-bench bpsw-bench cdac-bench refsettle-bench bufloop-regions \
-        crossings dr6-wait4 clean
+        crossings dr6-wait4 model-bench model-linearity plots flow clean
 
 # the main job: netlists, the controller, the drawn core, then the eight DC levels at tt
 all: netlists rtl layout levels
@@ -39,6 +39,24 @@ cdac-bench: netlists
 # DR7: VREFBUF error 125 ns after the worst CDAC steps, at the three corners (row refsettle_err)
 refsettle-bench: netlists layout
 	signoff sim signoff/gyrosar.toml refsettle --corner tt,ss_cold,ff_hot -j 2 --out $(BUILD)/refsettle-bench
+
+# the controller through the stock OpenROAD flow (build/flow/): violations and worst slack, slow and fast
+flow:
+	python3 flow/flow.py
+
+# the model bench at the three corners (its block runs, the model's spectrum, its transistor run),
+# then INL and DNL of the model over all codes at each corner, from each run's parameters
+MODEL_OUT := $(BUILD)/model-bench
+model-bench: netlists rtl layout
+	signoff sim signoff/gyrosar.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_OUT)
+
+model-linearity:
+	@test -s $(MODEL_OUT)/spec/model/tt/model_params.txt || { echo "make model-bench first"; exit 1; }
+	@for c in tt ss_cold ff_hot; do python3 benches/linearity.py $(MODEL_OUT)/spec/model/$$c || exit 1; done
+
+# the datasheet's curves (doc/*.png) from the last signoff run and the model bench's runs
+plots:
+	python3 doc/plots.py $(BUILD)/signoff/gyrosar $(MODEL_OUT)
 
 # DR4 design run: VDS - VDSAT of ota2's pair, mirror, tail, M6 and M7 at unity gain, each corner;
 # on the schematic, whose device names an extracted netlist renumbers

@@ -4,9 +4,10 @@
 vdda vdda 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vrefin 1k
-* input: common mode 0.6 V, each side through 500 ohm
-vinp inps 0 {0.6 + vdiff / 2}
-vinn inns 0 {0.6 - vdiff / 2}
+* input: common mode 0.6 V, each side through 500 ohm; one-point PWL sources, so that a deck
+* can step them (alter @vinp[pwl])
+vinp inps 0 pwl(0 {0.6 + vdiff / 2})
+vinn inns 0 pwl(0 {0.6 - vdiff / 2})
 rinp inps vinp 500
 rinn inns vinn 500
 * clock 16 MHz, reset released at 100 ns, wake as the deck sets

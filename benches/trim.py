@@ -129,9 +129,13 @@ def bisection(w, vdd, t_from=0.0, nstep=NSTEP, check=CHECK, tol=TOL):
     if len(dec) != nstep + 2:
         raise BenchError(f"bisection: {len(dec)} decisions, {nstep + 2} expected")
     thr = bisect_threshold(vin[:nstep], dec[:nstep], tol)
+    # the deck sets the checks from its last input, which lies up to half the bracket from thr
+    lo = max(v for v, d in zip(vin[:nstep], dec[:nstep]) if d == 0)
+    hi = min(v for v, d in zip(vin[:nstep], dec[:nstep]) if d == 1)
+    slack = 0.1 * check + abs(hi - lo) / 2
     for x, d, want in ((vin[nstep], dec[nstep], 1), (vin[nstep + 1], dec[nstep + 1], 0)):
         off = x - thr
-        if abs(abs(off) - check) > 0.1 * check or (off > 0) != (want == 1):
+        if abs(abs(off) - check) > slack or (off > 0) != (want == 1):
             raise BenchError(f"bisection: a check at {x * 1e3:.4f} mV, {thr * 1e3:.4f} mV found, "
                              f"{'+' if want else '-'}{check * 1e3:.3f} mV expected")
         if d != want:
@@ -218,6 +222,30 @@ def run_ngspice(deck, workdir, out, stops=False):
     return delv
 
 
+def common_fields(env):
+    """Fields that every deck of the comparator shares."""
+    return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+            "TSTEP": TSTEP, "TMAX": TMAX, "NSTEP": NSTEP, "S0": f"{SPAN / 2 / WIN_US:.9g}",
+            "C0": f"{CHECK / WIN_US:.9g}", "SPAN": f"{SPAN * 1e3:g}m", "CHECK": f"{CHECK * 1e3:g}m"}
+
+
+def raw_threshold(work, common, vdd, code, hs, name):
+    """The comparator's threshold (V, INP - INN) at one trim code and HS, by bisection in the deck
+    trim_raw.sp written as work/name.sp; returns it with the deck's mismatch (delvto) readings."""
+    if not 0 <= code <= 31:
+        raise BenchError(f"trim code {code} outside 0..31")
+    nclk = NWARM + NSTEP + 2
+    levels = {f"T{k}": ("{vdd}" if code >> k & 1 else "0") for k in range(5)}
+    deck = Path(work) / f"{name}.sp"
+    deck.write_text(fill(HERE / "trim_raw.sp", dict(
+        common, **levels, HS="{vdd}" if hs else "0", NCLK=nclk,
+        TSTOP=f"{(T_FALL0 + (nclk - 1) * TCLK + 5e-9) * 1e9:.4f}n", OUT=f"{name}.dat")))
+    delv = run_ngspice(deck, work, f"{name}.dat")
+    names = ["v(clkc)", "v(q)", "v(dif)"]
+    thr = bisection(read_wave(Path(work) / f"{name}.dat", names), vdd, t_from=T_FALL0 + (NWARM - 1) * TCLK)
+    return thr, delv
+
+
 def main():
     env = {}
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
@@ -233,21 +261,13 @@ def main():
         raise BenchError(f"{VVP}: no such file (make rtl)")
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
-              "TSTEP": TSTEP, "TMAX": TMAX, "NSTEP": NSTEP, "S0": f"{SPAN / 2 / WIN_US:.9g}",
-              "C0": f"{CHECK / WIN_US:.9g}", "SPAN": f"{SPAN * 1e3:g}m", "CHECK": f"{CHECK * 1e3:g}m"}
+    common = common_fields(env)
     names = ["v(clkc)", "v(q)", "v(dif)"]
 
     # raw threshold: TRIM 16, HS 0, bench clock
-    ndec = NSTEP + 2
-    nclk = NWARM + ndec
-    raw_deck = work / "trim_raw.sp"
-    raw_deck.write_text(fill(HERE / "trim_raw.sp", dict(
-        common, NCLK=nclk, TSTOP=f"{(T_FALL0 + (nclk - 1) * TCLK + 5e-9) * 1e9:.4f}n",
-        OUT="trim_raw.dat")))
-    d_raw = run_ngspice(raw_deck, work, "trim_raw.dat")
-    raw = bisection(read_wave(work / "trim_raw.dat", names), vdd, t_from=T_FALL0 + (NWARM - 1) * TCLK)
+    raw, d_raw = raw_threshold(work, common, vdd, 16, False, "trim_raw")
     print(f"trim: raw threshold {raw * 1e3:.4f} mV", file=sys.stderr, flush=True)
+    ndec = NSTEP + 2
 
     # the controller's search with the inputs on VCM, then the trimmed threshold in its frames
     ctl_deck = work / "trim_ctrl.sp"

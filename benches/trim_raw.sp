@@ -1,4 +1,4 @@
-* trim_raw: raw threshold of comp by bisection
+* trim_raw: threshold of comp at one trim code, by bisection
 .include @HEADER@
 .include @NETLIST@
 
@@ -17,15 +17,15 @@ enn nn cm dif 0 -0.5
 rsp pp inp 500
 rsn nn inn 500
 
-* CLKC 16 MHz from 100 ns (two warm-up decisions first), TRIM 16 and HS 0, through 50 ohm
+* CLKC 16 MHz from 100 ns (two warm-up decisions first), TRIM and HS held, through 50 ohm
 vck ck 0 pulse(0 {vdd} 99.5n 1n 1n 30.25n 62.5n @NCLK@)
 rck ck clkc 50
-vt4 t4s 0 {vdd}
-vt3 t3s 0 0
-vt2 t2s 0 0
-vt1 t1s 0 0
-vt0 t0s 0 0
-vhs hss 0 0
+vt4 t4s 0 @T4@
+vt3 t3s 0 @T3@
+vt2 t2s 0 @T2@
+vt1 t1s 0 @T1@
+vt0 t0s 0 @T0@
+vhs hss 0 @HS@
 rt4 t4s trim4 50
 rt3 t3s trim3 50
 rt2 t2s trim2 50

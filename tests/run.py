@@ -106,6 +106,15 @@ def run_times(name):
             seconds = None
         out.append((os.path.relpath(os.path.dirname(log), os.path.join(ROOT, "build", "signoff", name, "spec")),
                     seconds))
+    # the model bench's two transistor runs a corner
+    for deck in sorted(glob.glob(os.path.join(ROOT, "build", "signoff", name, "spec", "model", "*",
+                                              "model_tran_*.sp"))):
+        log = deck[:-3] + ".log"
+        try:
+            seconds = os.path.getmtime(log) - os.path.getmtime(deck)
+        except OSError:
+            seconds = None
+        out.append((os.path.relpath(deck, os.path.join(ROOT, "build", "signoff", name, "spec")), seconds))
     return out
 
 

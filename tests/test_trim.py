@@ -27,6 +27,10 @@ class Bisection(unittest.TestCase):
     def test_negative(self):
         self.assertAlmostEqual(threshold_of("trim_bisect_neg.dat") * 1e3, -11.30, delta=0.015)
 
+    def test_near_zero(self):
+        # every decision after the first (at 0 V) is 1: the bracket ends on 0 V
+        self.assertAlmostEqual(threshold_of("trim_bisect_near0.dat") * 1e3, 0.027, delta=0.03)
+
     def test_history_within_tolerance(self):
         # threshold 0.60 mV, moved 0.015 mV by the previous decision
         self.assertAlmostEqual(threshold_of("trim_bisect_history.dat") * 1e3, 0.60, delta=0.03)

@@ -112,6 +112,8 @@ def main():
     wave = ["time", "v(clkc)", "v(q)", "v(dif)"]
     write("trim_bisect_pos.dat", wave, bisection_rows(threshold_rule(2.80e-3)))
     write("trim_bisect_neg.dat", wave, bisection_rows(threshold_rule(-11.30e-3)))
+    # just above the first input (0 V): every decision after it is 1, the bracket ends on 0 V
+    write("trim_bisect_near0.dat", wave, bisection_rows(threshold_rule(0.027e-3)))
     write("trim_bisect_history.dat", wave, bisection_rows(history_rule(0.60e-3, 0.015e-3)))
     write("trim_bisect_wrong.dat", wave, bisection_rows(wrong_at(2.80e-3, 4)))
     write("trim_bisect_nocheck.dat", wave, bisection_rows(threshold_rule(2.80e-3), checks=False))

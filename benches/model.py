@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the real-number model, and its transistor run."""
+# usage: signoff runs it from the project's root once for each corner (SIGNOFF_* set)
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import codes  # noqa: E402
+import settle  # noqa: E402
+import trim  # noqa: E402
+import wrdata  # noqa: E402
+
+ROOT = HERE.parent
+VVP = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
+MODEL_SRC = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "gyrosar_model.sv", ROOT / "model" / "bench_clock.sv",
+             ROOT / "model" / "model_tb.sv"]
+
+BITS = 10
+VREF = 1.2                   # the bench's reference, V
+LSB = 2 * VREF / 2 ** BITS
+F_AC = 1e6                   # model_cdac: AC currents read at 1 MHz
+V_CLAMPS = [0.05, 0.15, 0.25, 0.35]   # model_noise: comparator outputs held at the middles of four
+V_END = 0.4                  # equal slices of their rise to the end of the integration
+TCLK = 62.5e-9
+T_FIRST_VALID = 5.2705e-6    # the controller's first VALID after the benches' wake at 150 ns
+T_FRAME = 2e-6
+STEP_AFTER_VALID = 20e-9     # the input steps in the track, 20 ns after VALID
+# the dc bench's eight levels: centre of code 64 + 128 (level - 1) + the low bits of levels.inc
+LEVEL_CODES = [65, 194, 324, 456, 592, 704, 789, 938]
+# the spectrum: a -1 dBFS tone in bin 501 of 4096 (61.157 kHz at 500 kS/s), coherent
+N_FFT = 4096
+TONE_BIN = 501
+FS = 500e3
+AMP_DBFS = -1.0
+MODEL_SEED = 1
+NGSPICE_TIMEOUT = 3600
+TRAN = []                    # the transistor runs, ended if a block run fails
+HALVES = [("a", LEVEL_CODES[:4]), ("b", LEVEL_CODES[4:])]
+PARAMS = ["c0", "c1", "c2", "c3", "c4", "c5", "c6", "c7", "c8", "c9", "cb", "cpt", "cpl", "vref",
+          "ref_err_msb", "thr16", "step", "hs_shift", "sigma_n", "temp_k", "seed"]
+
+
+class ModelError(Exception):
+    """A run failed or a figure can't be read."""
+
+
+def fill(template, fields):
+    try:
+        return trim.fill(template, fields)
+    except trim.BenchError as exc:
+        raise ModelError(str(exc)) from None
+
+
+def run_ngspice(deck, work, want=()):
+    """Runs deck in work; its log must be clean and hold every 'name = number' in want."""
+    log = deck.with_suffix(".log")
+    print(f"model: ngspice {deck.name}", flush=True)
+    try:
+        with open(log, "w") as f:
+            rc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=f, stderr=subprocess.STDOUT,
+                                timeout=NGSPICE_TIMEOUT).returncode
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{deck.name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
+    text = log.read_text(errors="replace")
+    if rc != 0:
+        raise ModelError(f"{deck.name}: ngspice exit code {rc}; see {log}")
+    for bad in ("aborted", "Timestep too small", "fatal", "Error on line", "failed"):
+        if bad in text:
+            raise ModelError(f"{deck.name}: '{bad}' in {log}")
+    return {k: read_figure(text, k, log) for k in want}
+
+
+def read_figure(text, name, where):
+    m = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+    if not m:
+        raise ModelError(f"no {name} in {where}")
+    try:
+        v = float(m[-1])
+    except ValueError:
+        raise ModelError(f"{name} = {m[-1]} in {where}: not a number") from None
+    if not math.isfinite(v):
+        raise ModelError(f"{name} = {m[-1]} in {where}: not finite")
+    return v
+
+
+# ---- CDAC: capacitances from AC currents
+
+def cdac_copies():
+    """Instance lines and prints of model_cdac.sp: one dac2 with its comparator per copy."""
+    lines, prints = [], []
+    copies = [f"b{k}" for k in range(BITS)] + ["top", "l"]
+    for name in copies:
+        k = int(name[1:]) if name[0] == "b" and name != "bd" else None
+        ac_ref = " ac 1" if k is not None else ""
+        ac_top = " ac 1" if name == "top" else ""
+        ac_l = " ac 1" if name == "l" else ""
+        dp = ["hi" if k == b else "lo" for b in range(BITS - 1, -1, -1)]
+        dn = ["lo" if k == b else "hi" for b in range(BITS - 1, -1, -1)]
+        lines += [
+            f"* copy {name}",
+            f"vr_{name} r_{name} 0 dc {{vref}}{ac_ref}",
+            f"vt_{name} tp_{name} 0 dc {{vref / 2}}{ac_top}",
+            f"vl_{name} lp_{name} 0 dc 0{ac_l}",
+            f"vtn_{name} tn_{name} 0 {{vref / 2}}",
+            f"vln_{name} ln_{name} 0 0",
+            f"xd_{name} vdda 0 vin vin r_{name} vcm lo lo lo {' '.join(dp)} lo",
+            f"+ {' '.join(dn)} tp_{name} tn_{name} lp_{name} ln_{name} dac2",
+            f"xc_{name} vdda 0 tn_{name} tp_{name} lo q_{name} hi lo lo lo lo lo comp",
+            f"cq_{name} q_{name} 0 5f",
+        ]
+        for src in ("vt", "vl"):
+            var = f"c_{name}_{src[1]}"
+            prints += [f"let {var} = -imag(i({src}_{name})) / (2 * pi * {F_AC:g})",
+                       f"let {var}_re = abs(real(i({src}_{name})) / (2 * pi * {F_AC:g}))",
+                       f"echo \"{var} = $&{var}\"", f"echo \"{var}_re = $&{var}_re\""]
+    return "\n".join(lines), "\n".join(prints)
+
+
+def capacitances(figs):
+    """Capacitances of one half (F) from the AC readings: C_k from the one-hot copies, the bridge
+    from TOP's copy (current into L), TOP's and L's parasitics as their whole minus what the array
+    accounts for. The dummies CS and CD are one unit each, as c[5] and c[0]."""
+    c = {}
+    for k in range(BITS):
+        node = "t" if k >= 5 else "l"
+        c[f"c{k}"] = -figs[f"c_b{k}_{node}"]         # current into the holding source: the plate moved
+    c["cb"] = -figs["c_top_l"]
+    msb = sum(c[f"c{k}"] for k in range(5, BITS))
+    lsb = sum(c[f"c{k}"] for k in range(5))
+    c["cpt"] = figs["c_top_t"] - msb - c["c5"] - c["cb"]
+    c["cpl"] = figs["c_l_l"] - lsb - c["c0"] - c["cb"]
+    for name, v in c.items():
+        if not v > 0:
+            raise ModelError(f"cdac: {name} = {v:.4g} F is not positive")
+    for name, v in figs.items():
+        if name.endswith("_re") and v > 0.05 * abs(figs[name[:-3]]) + 1e-18:
+            raise ModelError(f"cdac: {name[:-3]} has a real part of {v:.3g} F-equivalent (not a capacitance)")
+    return c
+
+
+# ---- comparator noise
+
+def comp_noise(path, t_int):
+    """Input-referred noise (V rms) of an integration of length t_int: the spectrum weighted by the
+    integrator's |sinc(pi f t)|^2 (white noise S gives S / (2 t))."""
+    cols = wrdata.read(path, ["frequency", "inoise_spectrum"], ModelError, 20)
+    f = np.array(cols["frequency"])
+    s2 = np.array(cols["inoise_spectrum"]) ** 2
+    if t_int <= 0:
+        raise ModelError(f"noise: integration time {t_int} s")
+    w = np.sinc(f * t_int) ** 2           # numpy's sinc(x) = sin(pi x) / (pi x)
+    y = s2 * w
+    return math.sqrt(float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(f))))
+
+
+# ---- spectrum
+
+def spectrum(codes_list, tone_bin):
+    """SNDR, SFDR (dB) and ENOB of a coherent record: no window, DC left out, the tone one bin."""
+    x = np.asarray(codes_list, dtype=float)
+    n = len(x)
+    if n < 16 or tone_bin <= 0 or tone_bin >= n // 2:
+        raise ModelError(f"spectrum: {n} codes, tone in bin {tone_bin}")
+    p = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    p[0] = 0.0
+    sig = p[tone_bin]
+    rest = p.sum() - sig
+    if sig <= 0 or rest <= 0:
+        raise ModelError("spectrum: no tone or no noise")
+    others = np.delete(p, [0, tone_bin])
+    sndr = 10 * math.log10(sig / rest)
+    sfdr = 10 * math.log10(sig / others.max())
+    return sndr, sfdr, (sndr - 1.76) / 6.02
+
+
+# ---- model runs
+
+def compile_model(work):
+    out = work / "model.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + [str(s) for s in MODEL_SRC],
+                       capture_output=True, text=True)
+    if p.returncode or not out.is_file():
+        raise ModelError(f"iverilog: {p.stdout}{p.stderr}")
+    return out
+
+
+def run_model(work, vvp, params, args, out_name, n):
+    """The model's codes: list of (time_ns, code)."""
+    cmd = ["vvp", "-n", str(vvp)] + [f"+{k}={v:.9g}" for k, v in params.items()] + args + \
+          [f"+out={out_name}", f"+n={n}"]
+    (work / f"{out_name}.cmd").write_text(" ".join(cmd) + "\n")
+    p = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+    (work / f"{out_name}.log").write_text(p.stdout + p.stderr)
+    if p.returncode or "codes in" not in p.stdout:
+        raise ModelError(f"model: vvp failed; see {work / out_name}.log")
+    return read_codes(work / out_name, n)
+
+
+def read_codes(path, n):
+    rows = []
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as exc:
+        raise ModelError(f"can't read {path}: {exc}") from None
+    for num, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            t, c = float(parts[0]), int(parts[1])
+        except (ValueError, IndexError):
+            raise ModelError(f"{path}:{num}: not 'time code': {line!r}") from None
+        if len(parts) != 2 or not 0 <= c < 2 ** BITS:
+            raise ModelError(f"{path}:{num}: not 'time code': {line!r}")
+        rows.append((t, c))
+    if len(rows) != n:
+        raise ModelError(f"{path}: {len(rows)} codes, {n} expected")
+    return rows
+
+
+def write_params(path, params):
+    """The model's parameters, one 'name value' line each (benches/linearity.py reads them)."""
+    Path(path).write_text("".join(f"{k} {v:.9g}\n" for k, v in params.items()))
+
+
+def read_params(path):
+    params = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise ModelError(f"can't read {path}: {exc}") from None
+    for num, line in enumerate(lines, start=1):
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            params[parts[0]] = float(parts[1])
+        except ValueError:
+            raise ModelError(f"{path}:{num}: not 'name value': {line!r}") from None
+    missing = sorted(set(PARAMS) - set(params))
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return params
+
+
+def linearity(codes_list, lo=1, hi=2 ** BITS - 2):
+    """DNL and INL (LSB) of codes lo..hi from a ramp's code histogram; INL has its end points
+    at zero. The ends outside lo..hi take the ramp's overrange and are left out."""
+    h = np.bincount(np.asarray(codes_list, dtype=int), minlength=2 ** BITS)[lo:hi + 1].astype(float)
+    if h.sum() <= 0 or np.any(h == 0) and h.mean() < 4:
+        raise ModelError(f"linearity: {int(h.sum())} hits on {hi - lo + 1} codes, too few")
+    dnl = h / h.mean() - 1
+    inl = np.concatenate(([0.0], np.cumsum(dnl)[:-1]))
+    inl -= np.linspace(inl[0], inl[-1], len(inl))
+    return dnl, inl
+
+
+def level_vdiff(code):
+    return -VREF + (code + 0.5) * LSB
+
+
+def step_times(n):
+    """Each of n levels' start: the first at 0, the next ones 20 ns after each VALID."""
+    return [0.0] + [T_FIRST_VALID + (i - 1) * T_FRAME + STEP_AFTER_VALID for i in range(1, n)]
+
+
+def agreement(model_codes, tran_codes):
+    """Largest code difference at the eight levels, level by level in order."""
+    if len(model_codes) != len(LEVEL_CODES) or len(tran_codes) != len(LEVEL_CODES):
+        raise ModelError(f"agreement: {len(model_codes)} model and {len(tran_codes)} transistor codes, "
+                         f"{len(LEVEL_CODES)} expected")
+    return max(abs(a - b) for a, b in zip(model_codes, tran_codes))
+
+
+def tran_codes(path, n):
+    """The n codes of a transistor run, one for each VALID in the frames that follow the steps."""
+    cols = codes.read_wrdata(path)
+    found = codes.codes(cols)
+    if len(found) < n:
+        raise ModelError(f"{Path(path).name}: {len(found)} VALID pulses, {n} expected")
+    for (t, _), want in zip(found, [T_FIRST_VALID + i * T_FRAME for i in range(n)]):
+        if abs(t - want) > TCLK:
+            raise ModelError(f"{Path(path).name}: a VALID at {t * 1e6:.4f} us, {want * 1e6:.4f} us expected")
+    return [c for _, c in found[:n]]
+
+
+def start_tran(work, common, half, levels):
+    """One transistor run: a wake, then the levels in turn, one frame each."""
+    pwl_p, pwl_n = [], []
+    prev = None
+    for t, code in zip(step_times(len(levels)), levels):
+        vd = level_vdiff(code)
+        if prev is not None:
+            pwl_p.append(f"{t:.6g} {0.6 + prev / 2:.6f}")
+            pwl_n.append(f"{t:.6g} {0.6 - prev / 2:.6f}")
+        at = t + 1e-9 if prev is not None else 0.0
+        pwl_p.append(f"{at:.6g} {0.6 + vd / 2:.6f}")
+        pwl_n.append(f"{at:.6g} {0.6 - vd / 2:.6f}")
+        prev = vd
+    tstop = T_FIRST_VALID + (len(levels) - 1) * T_FRAME + 4 * TCLK
+    deck = work / f"model_tran_{half}.sp"
+    deck.write_text(fill(HERE / "model_tran.sp", dict(
+        common, BENCH=work / "tb.inc", PWLP=" ".join(pwl_p), PWLN=" ".join(pwl_n), TSTOP=f"{tstop:.6g}",
+        OUT=f"model_tran_{half}.dat")))
+    proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work,
+                            stdout=open(work / f"model_tran_{half}.log", "w"), stderr=subprocess.STDOUT)
+    TRAN.append(proc)
+    return proc
+
+
+def end_tran(work, half, proc, n):
+    rc = proc.wait(timeout=NGSPICE_TIMEOUT)
+    log = work / f"model_tran_{half}.log"
+    text = log.read_text(errors="replace")
+    if rc != 0 or any(b in text for b in ("aborted", "Timestep too small", "fatal", "Error on line")):
+        raise ModelError(f"model_tran_{half}.sp: ngspice failed (exit {rc}); see {log}")
+    return tran_codes(work / f"model_tran_{half}.dat", n)
+
+
+def bench_text(root):
+    """benches/gyrosar_tb.inc with the SPICE levels it includes written in, $ROOT resolved."""
+    text = (HERE / "gyrosar_tb.inc").read_text()
+
+    def inline(m):
+        return (root / m.group(1)).read_text().replace("$ROOT", str(root))
+    text = re.sub(r"^\.include \$ROOT/(\S+)$", inline, text, flags=re.M)
+    if "$ROOT" in text:
+        raise ModelError("gyrosar_tb.inc: $ROOT left after its includes")
+    return text
+
+
+def main():
+    env = {}
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        if not os.environ.get(k):
+            raise ModelError(f"{k} is not set")
+        env[k] = os.environ[k]
+    work = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
+    for p in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], VVP):
+        if not Path(p).is_file():
+            raise ModelError(f"{p}: no such file")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    print(f"model: corner {env['SIGNOFF_CORNER']}", flush=True)
+
+    # the transistor runs first, as they are the longest: levels 1-4 and 5-8, each after its own
+    # wake, side by side (half the wall time of one run of eight, for 17 % more CPU)
+    (work / "tb.inc").write_text(bench_text(ROOT))
+    trans = [(half, levels, start_tran(work, common, half, levels)) for half, levels in HALVES]
+
+    # CDAC capacitances
+    copies, prints = cdac_copies()
+    deck = work / "model_cdac.sp"
+    deck.write_text(fill(HERE / "model_cdac.sp", dict(common, COPIES=copies, PRINTS=prints)))
+    names = [f"c_{n}_{s}" for n in [f"b{k}" for k in range(BITS)] + ["top", "l"] for s in ("t", "l")]
+    figs = run_ngspice(deck, work, names + [n + "_re" for n in names])
+    caps = capacitances(figs)
+
+    # comparator: noise, thresholds at trim 15, 16, 17 and 16 with HS
+    deck = work / "model_noise.sp"
+    runs = []
+    for k, v in enumerate(V_CLAMPS):
+        runs += [f"alter voc dc = {v}", "noise v(no1, no2) vin dec 20 100 10g", f"setplot noise{2 * k + 1}",
+                 f"wrdata model_noise_{k}.dat inoise_spectrum"]
+    deck.write_text(fill(HERE / "model_noise.sp", dict(
+        common, VCLAMPS=", ".join(f"{v:g}" for v in V_CLAMPS), VEND=V_END, NOISE_RUNS="\n".join(runs))))
+    t_int = run_ngspice(deck, work, ["t_int_ns"])["t_int_ns"] * 1e-9
+    # the integration passes through each slice for about the same time: the mean of the variances
+    sigma_n = math.sqrt(sum(comp_noise(work / f"model_noise_{k}.dat", t_int) ** 2
+                            for k in range(len(V_CLAMPS))) / len(V_CLAMPS))
+    tcom = trim.common_fields(env)
+    try:
+        thr = {(c, h): trim.raw_threshold(work, tcom, vdd, c, h, f"thr_{c}{'_hs' if h else ''}")[0]
+               for c, h in ((16, False), (17, False), (15, False), (16, True))}
+    except trim.BenchError as exc:
+        raise ModelError(f"comparator: {exc}") from None
+    step = (thr[(17, False)] - thr[(15, False)]) / 2
+    hs_shift = thr[(16, True)] - thr[(16, False)]
+
+    # reference: refsettle with the corner's models
+    rs = (HERE / "refsettle.sp").read_text().replace("$ROOT", str(ROOT))
+    deck = work / "refsettle.sp"
+    deck.write_text(f"{rs.splitlines()[0]}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+                    + "\n".join(rs.splitlines()[1:]) + "\n")
+    voff_mv = run_ngspice(deck, work, ["voff_mv"])["voff_mv"]
+    try:
+        steps, _ = settle.settle(settle.read_wave(str(work / "refsettle.dat")))
+    except settle.SettleError as exc:
+        raise ModelError(f"refsettle: {exc}") from None
+    err_msb = dict((n, e) for n, _, e in steps)["msb"]
+
+    params = dict(caps, vref=VREF + voff_mv * 1e-3, ref_err_msb=err_msb, thr16=thr[(16, False)], step=step,
+                  hs_shift=hs_shift, sigma_n=sigma_n, temp_k=temp_k, seed=MODEL_SEED)
+    for k, v in params.items():
+        print(f"model: {k} = {v:.6g}", flush=True)
+    write_params(work / "model_params.txt", params)
+
+    # the model: spectrum, then the eight levels as the transistor run has them
+    vvp = compile_model(work)
+    amp = VREF * 10 ** (AMP_DBFS / 20)
+    fin = TONE_BIN / N_FFT * FS
+    rec = run_model(work, vvp, params, [f"+amp={amp:.9g}", f"+fin={fin:.9g}"], "model_tone.txt", N_FFT + 4)
+    sndr, sfdr, enob = spectrum([c for _, c in rec[4:]], TONE_BIN)
+    mcodes = []
+    for half, levels in HALVES:
+        (work / f"steps_{half}.txt").write_text("".join(f"{t * 1e9:.3f} {level_vdiff(c):.6f}\n"
+                                                        for t, c in zip(step_times(len(levels)), levels)))
+        mcodes += [c for _, c in run_model(work, vvp, params, [f"+steps=steps_{half}.txt"],
+                                           f"model_levels_{half}.txt", len(levels))]
+
+    # the transistor runs' codes
+    tcodes = []
+    for half, levels, proc in trans:
+        tcodes += end_tran(work, half, proc, len(levels))
+    agree = agreement(mcodes, tcodes)
+
+    print(f"model: levels {LEVEL_CODES}")
+    print(f"model: model codes {mcodes}")
+    print(f"model: transistor codes {tcodes}")
+    print(f"cb_ff = {caps['cb'] * 1e15:.4f}")
+    print(f"cpt_ff = {caps['cpt'] * 1e15:.4f}")
+    print(f"cu_ff = {caps['c5'] * 1e15:.4f}")
+    print(f"comp_noise_mv = {sigma_n * 1e3:.4f}")
+    print(f"t_int_ns = {t_int * 1e9:.4f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"hs_shift_mv = {hs_shift * 1e3:.4f}")
+    print(f"thr16_mv = {thr[(16, False)] * 1e3:.4f}")
+    print(f"vref_off_mv = {voff_mv:.4f}")
+    print(f"ref_err_msb_mv = {err_msb * 1e3:.5f}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"sfdr_db = {sfdr:.3f}")
+    print(f"enob = {enob:.4f}")
+    print(f"agree_lsb = {agree}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as e:
+        print(f"model: {e}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        for p in TRAN:
+            if p.poll() is None:
+                p.kill()

@@ -137,7 +137,8 @@ gyrosar_tb.inc: the bench around the whole converter, shared by dc, wake, power 
 
 ```
 The deck sets: vdiff (VINP - VINN, V), and tw1, tw2, tw3 (WAKE rises at tw1, falls at tw2,
-rises again at tw3; a time past the run's end leaves that edge out).
+rises again at tw3; a time past the run's end leaves that edge out). The inputs are one-point PWL
+sources at vdiff, which a deck may step (alter @vinp[pwl], as benches/model_tran.sp does).
 Sources: inputs through 500 ohm, VREFIN through 1 kohm, CLK, WAKE and RST_N through 50 ohm with
 1 ns edges. Each output loaded by a logic input and its wire (10 fF).
 ```
@@ -247,7 +248,7 @@ fails, a file is missing or garbled, or a check fails.
 
 ## benches/trim_raw.sp
 
-trim_raw: raw threshold of comp by bisection, TRIM 16, HS 0
+trim_raw: threshold of comp at one trim code (TRIM and HS held), by bisection
 
 ```
 Template of benches/trim.py, which fills the @...@ fields. Same mismatch sample as trim_ctrl.sp: the
@@ -270,3 +271,65 @@ Then the trimmed threshold by bisection in the conversion frames that follow, at
 the run stops after the last check decision. The inputs are driven here: the floating top plates of a
 conversion and their kickback are seen only by the whole-circuit benches.
 ```
+
+## benches/model.py
+
+The command bench of the model rows (enob, enob_stretch, model_agree), once for each corner. It
+starts its transistor run (benches/model_tran.sp) and, while that runs, the block runs that set the
+model's parameters, each through signoff's header and netlist at the corner:
+
+```
+model_cdac.sp    one dac2 with its comparator per copy, in the converting state, TOP and L held by
+                 sources; AC at 1 MHz: each C_k (VREFBUF moved, code one-hot), the bridge CB and
+                 TOP's whole capacitance (TOP moved), L's whole capacitance (L moved). The parasitics
+                 cpt and cpl are the wholes less what the array accounts for; CS and CD are taken as
+                 one unit each (c5, c0), as drawn. Wire loads are the schematic's estimates.
+model_noise.sp   the comparator evaluating with both outputs held at 0.05, 0.15, 0.25 and 0.35 V in
+                 turn (the middles of four slices of their rise to 0.4 V, where the integration
+                 ends): .noise of the outputs' currents, referred to INP - INN; a transient of one
+                 decision gives the integration time t_int (CLKC's 50 % to the outputs' mean at 0.4 V).
+                 sigma_n is the root mean of the four variances, each the spectrum weighted by the
+                 integrator's sinc^2(pi f t_int). An estimate: ngspice has no periodic noise analysis
+                 and its devices are silent in transient.
+thr_*.sp         trim_raw.sp at TRIM 16, 17, 15 and at 16 with HS: the threshold, the step
+                 (half of T17 - T15) and HS's shift
+refsettle.sp     benches/refsettle.sp: VREFBUF's offset from VREFIN (voff_mv) and its error 125 ns
+                 after the MSB trial from mid-scale (settle.py)
+```
+
+It then compiles the model (model/gyrosar_model.sv, rtl/sar_ctrl.sv, model/model_tb.sv) in Icarus,
+runs 4100 conversions of a -1 dBFS tone in bin 501 of 4096 (61.157 kHz), drops the first four, and
+takes the spectrum with NumPy's FFT (no window, coherent, DC left out, the tone one bin); then the
+eight levels of the dc bench in turn after one wake, as the transistor run has them. Prints the
+parameters it read (cb_ff, cpt_ff, cu_ff, comp_noise_mv, t_int_ns, trim_step_mv, hs_shift_mv,
+thr16_mv, vref_off_mv, ref_err_msb_mv), then sndr_db, sfdr_db, enob ((SNDR - 1.76) / 6.02, no
+correction for the tone's -1 dBFS) and agree_lsb. It exits non-zero when a run fails, a file is
+missing or garbled, or a figure can't be read; a failing block run ends the transistor run.
+The parameters go to model_params.txt in the run's folder, which `make model-linearity` reads.
+
+## benches/model_tran.sp
+
+model_tran: the eight DC levels in turn after one wake, whole circuit on transistors
+
+```
+Template of benches/model.py. The bench of gyrosar_tb.inc (its levels written in) with WAKE up at
+150 ns; the input steps 20 ns after each VALID to the next level's code centre (levels.inc's codes
+65, 194, 324, 456, 592, 704, 789, 938), one frame a level; the first level is the first code after
+the wake. Writes VALID and DOUT for codes.py's reader.
+```
+
+## benches/linearity.py
+
+`make model-linearity`: the model from a model bench run's parameters (model_params.txt) on a ramp
+from 1 % below to 1 % above the range, 16 conversions a code (16,547 in all); DNL of codes 1 to 1022
+from their histogram, INL as its running sum with the end points at zero. Writes linearity.csv in
+the run's folder and prints dnl_max_lsb, inl_max_lsb.
+
+## flow/flow.py
+
+The command bench of the flow rows (flow_violations, flow_setup, flow_hold), no corners: the
+stock OpenROAD flow on rtl/sar_ctrl.sv (flow/config.mk, flow/sar_ctrl.sdc: 16 MHz, 5 % derate),
+each step a make call with its wall and CPU time, results in build/flow/; then flow/sta.tcl loads
+6_final.odb and its SPEF with one corner's Liberty at a time (ss_n40C_1v60, ff_100C_1v95) and
+reports the worst setup and hold slack and the antenna check. Prints violations (the detailed
+router's count, checked against its log, plus antenna nets), setup_slack_ns and hold_slack_ns.

@@ -163,6 +163,13 @@ named.
    limit at every corner (1.020 / 1.062 / 1.304 mV at tt / ss_cold / ff_hot), over the 1.0 mV
    budget; listed (trim_nearest_code).
 
+6. **The model bench's threshold at TRIM 16 failed its own check at tt** (a matched comparator:
+   threshold 0.027 mV). Cause: every decision after the first one (at 0 V) said 1, so the bracket
+   ended on 0 V and was 0.054 mV wide; the deck sets its checks from its last input, 0.027 mV from
+   the threshold found, and the check allowed only 0.01 mV. Fix: the checks allow 0.1 of their
+   step plus half the bracket (case trim_bisect_near0.dat); the trim rows' figures do not move,
+   since their brackets are 0.015-0.029 mV wide.
+
 ## refsettle bench
 
 1. **The bench wired the analog core a second time, with 10 fF standing for the comparator.** Fix:
@@ -233,3 +240,32 @@ named.
      at 1.5 us, and the dc runs already cost less than the 100 s aimed at.
    Clean-clone CI after the steps, with the rows added here (the first codes, mismatch, the trim
    at two more corners, refsettle, the drawn core): clean-clone `.ci/run` of commit 959c2f1 under `time`, empty HOME, 8 cores, 2026-12-25: 15.4 min wall (924 s), 6,995 s user + 82 s system = 118 CPU-minutes (227 on 91a0bb3); CI itself printed 117.9 min; 68 passed, 0 failed; signoff run signoff/gyrosar.toml 906 s, SIGNOFF OPEN, every figure the same as in the results table; dc runs 89-140 s each, first 103-128 s, wake 249-274 s, power 161 s, pd 71-83 s, eight to ten side by side.
+
+## Model bench
+
+1. **The comparator's noise estimate from one operating point spread 5 to 1 between corners**
+   (0.38 mV at tt, 0.07 mV at ss_cold, 0.58 mV at ff_hot; outputs held at 0.2 V, model bench at
+   each corner, 2026-12-25). Cause: with its outputs held at 0.2 V the input pair sits at the edge
+   of triode at tt (VDS 71 mV) and in saturation at ss_cold (116 mV), and the input-referred
+   noise of the held state follows the pair's gain: 25 nV/rtHz at tt, 5.4 at ss_cold. One held
+   level is one instant of an integration that sweeps the outputs from 0 to about 0.4 V. Fix: four
+   held levels, the middles of four equal slices of that rise, and the mean of their variances
+   (0.45 / 0.13 / 0.66 mV in a scratch run with the same corners' netlists). Still an estimate:
+   ngspice has no periodic noise analysis and its devices are silent in transient.
+2. **A measure written `when v(clkct) = {vdd / 2}` failed in .control**: braces are not evaluated
+   there. Fix: `.csparam vhalf = {vdd / 2}` and `when v(clkct) = vhalf`.
+3. **NumPy 2 has no trapz**; the script integrates by the trapezoid rule itself.
+4. **The first run's bit caps came out negative**: the current into a holding source is the
+   negative of the plate's charge current. Fix: the sign taken per reading (tests: the swapped
+   sign must fail).
+
+## Flow
+
+1. **OpenROAD's own DRC check on 6_final.odb flags one metal spacing item at a cell pin** (li1 at
+   the Y pin of an a22oi_1) where the detailed router ends at 0 violations and Magic's and KLayout's
+   decks find the spot clean; with or without pin access in detailed routing. Fix: violations counts
+   the router's own report, checked against its log, plus check_antennas.
+2. **Pin access ran twice** (global and detailed routing, about 37 CPU-s each). Fix:
+   -no_pin_access in DETAILED_ROUTE_ARGS; the router's violations per pass were the same.
+3. **Detailed routing took 5 passes from 172 violations at a placement density of 0.6**; at 0.45 it
+   takes 30 s. A flow run: 1:49 wall, 147 CPU-s.
