@@ -17,6 +17,8 @@ covers it, and its status. The cases come from four readings:
 - R4.1-R4.3, a second reviewer with no part in the design, who read only the specification and the
   same README sections after two later changes (L's switch moved onto TN; ota2 sized for offset),
   by hand, after those changes were built.
+- R5.1-R5.4, held-out runs and checks of the model, its fault and the controller's bench: inputs and
+  slips that the rows themselves do not use.
 
 Unless a row names another source, a figure is from the schematic (xschem netlists of the leaf
 cells with estimated wire loads) through ``signoff sim`` or ``signoff run`` on 2026-12-25, at the
@@ -107,11 +109,17 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        not printed yet
      - met; capacitance range pending (refsettle)
    * - DR8
-     - whole-circuit runs too slow for CI's budget
+     - whole-circuit runs too slow for CI's budget, the model's own transistor runs and its fault
+       among them
      - medium
      - KLU; the shared phase generator (DR11); CI prints each whole-circuit run's wall time and its
-       CPU time
-     - see DR11
+       CPU time. The model bench takes its eight transistor codes from two transients a corner
+       (levels 1-4 and 5-8, each after its own wake, side by side, steps up to 2 ns between edges)
+       in place of eight runs: one transient of all eight (19.5 us) made the model's fault, which
+       signoff runs two corners at a time, the longest part of CI
+     - model bench at three corners (``signoff sim``, -j 3): 175-204 s a transient, 3.5 min wall and
+       23.4 CPU-minutes for the three corners, the same transistor codes as one transient of eight
+       with 0.5 ns steps (380-424 s each). CI: see DR11
      - see DR11
    * - DR9
      - node L of the split CDAC had no reset and the LSB-side plates sampled VIN: the first code after
@@ -161,7 +169,13 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        60-70 s after (eight runs at tt, four side by side: 8 runs in about 160 s of wall time); dc
        at ss_cold 615 CPU-s for eight runs, ff_hot 904 CPU-s for eight. Trim bench, the same 30 seeds at tt: 5842 CPU-s with the ramps, 488.5 with bisection, the same trim codes and residuals. Clean-clone
        CI: clean-clone `.ci/run` of commit 959c2f1 under `time`, empty HOME, 8 cores, 2026-12-25: 15.4 min wall (924 s), 6,995 s user + 82 s system = 118 CPU-minutes (227 on 91a0bb3); CI itself printed 117.9 min; 68 passed, 0 failed; signoff run signoff/gyrosar.toml 906 s, SIGNOFF OPEN, every figure the same as in the results table; dc runs 89-140 s each, first 103-128 s, wake 249-274 s, power 161 s, pd 71-83 s, eight to ten side by side
-     - met: 118 CPU-minutes against 150, 15.4 min against 30 on 8 cores
+     - met: 118 CPU-minutes against 150, 15.4 min against 30 on 8 cores. With the model, its fault,
+       the controller's benches and flow (clean-clone ``.ci/run`` of commit 9edc4a2 under ``time``,
+       empty HOME, 8 cores, 2026-12-25): 22.7 min wall, 9,470 s user + 156 s system = 160.4
+       CPU-minutes against 180; 117 passed, 0 failed; SIGNOFF PASS for both configurations. A
+       signoff run of the tree before the model's transistor run was split (one transient of eight
+       levels a corner) took 30.8 min, its faults check 810 s, as signoff ran the model's fault
+       two corners at a time
    * - DR12
      - one-cycle trim comparisons can't keep DR1 (CLKC must fall after the register edge)
      - high
@@ -355,6 +369,45 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - the sampling table names L's state in WAIT and the trim; the range stays as measured
      - cdac bench: up to 1.34 V at tt and 1.40 V at ff_hot (frame B, with each plate stepped alone
        from a track at 1.2 V); dc runs 1.19-1.32 V
+     - met
+
+   * - R5.1
+     - the model's agreement is judged at the eight levels only; at other inputs it could hide a
+       fault of the model
+     - medium
+     - none needed at 1 LSB; the kickback that the model leaves out is listed
+     - the model (each corner's parameters from the signoff run) at dc_first's codes 2, 444, 700 and
+       1021 and at 60, 188, 699, 701, the first code after a wake, against the first bench's
+       transistor codes: tt and ss_cold exact at all; ff_hot 1021 where the transistors read 1019
+       (2 LSB, the kickback of DR10), with and without the model's noise; at ff_hot 2, 444 and 700
+       read one high with the noise (each run's first frame draws the same seeded noise) and exact
+       without it
+     - listed (model_kickback)
+   * - R5.2
+     - the comparator's noise estimate from .noise at one held state spread 5 to 1 over the corners
+       (0.38 / 0.07 / 0.58 mV at tt / ss_cold / ff_hot, outputs held at 0.2 V)
+     - medium
+     - four held states over the integration (0.05, 0.15, 0.25, 0.35 V) and the mean of their
+       variances (doc/notes.md, model bench)
+     - 0.45 / 0.13 / 0.66 mV (model bench, signoff run): over the architecture's 0.4 mV at ff_hot;
+       ENOB 9.26 there against 8.8
+     - met for enob; the stretch row missed (enob_stretch)
+   * - R5.3
+     - the planted model fault must move a figure that the transistors can't hide: the transistor run
+       converts with the same faulty bridge, so model_agree does not see it
+     - medium
+     - the fault fails enob, the model's own figure
+     - bridge_unit (CB drawn as one unit): enob 8.70 / 8.83 / 8.55 at tt / ss_cold / ff_hot against
+       9.52 / 9.80 / 9.26 without it (signoff's faults check); model_agree stays at 1 LSB
+     - met
+   * - R5.4
+     - the controller's bench could pass a trim that lands one code off after split votes
+     - medium
+     - the bench forces 23 vote patterns through the model's threshold, and runs 16 searches with the
+       comparator's noise on
+     - trim_vote_count (T+1 kept on its first two votes): logic_bench 579 failures; 0 without it;
+       13 other slips tried on copies (the decision a bit late or early, CLKC a cycle early, DOUT's
+       bit 0 stale, WAIT one short, the trim wrapping at 31 and 0, WAKE unsynchronised) were all caught
      - met
 
 Crossings

@@ -25,12 +25,18 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIZE = (6.4, 3.6)
 
 
+def label(path):
+    """The run's folder from its project's root (the folder above build/)."""
+    parts = Path(path).resolve().parts
+    return str(Path(*parts[parts.index("build"):])) if "build" in parts else str(path)
+
+
 def save(fig, name, source):
-    fig.text(0.01, 0.01, f"run: {source}", fontsize=6, color="0.4")
+    fig.text(0.01, 0.01, f"run: {label(source)}", fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(DOC / name, dpi=100)
     plt.close(fig)
-    print(f"plots: doc/{name} from {source}")
+    print(f"plots: doc/{name} from {label(source)}")
 
 
 def loop_gain(spec):
@@ -115,7 +121,7 @@ def spectrum(mdir):
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("dBFS")
     ax.set_title(f"Model spectrum at {c} (worst corner): {model.N_FFT} points, -1 dBFS at "
-                 f"{model.TONE_BIN / model.N_FFT * model.FS / 1e3:.2f} kHz; SNDR {sndr:.1f} dB, "
+                 f"{model.TONE_BIN / model.N_FFT * model.FS / 1e3:.2f} kHz\nSNDR {sndr:.1f} dB, "
                  f"SFDR {sfdr:.1f} dB, ENOB {enob:.2f}", fontsize=8)
     save(fig, "spectrum.png", run)
 

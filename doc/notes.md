@@ -241,6 +241,15 @@ named.
    Clean-clone CI after the steps, with the rows added here (the first codes, mismatch, the trim
    at two more corners, refsettle, the drawn core): clean-clone `.ci/run` of commit 959c2f1 under `time`, empty HOME, 8 cores, 2026-12-25: 15.4 min wall (924 s), 6,995 s user + 82 s system = 118 CPU-minutes (227 on 91a0bb3); CI itself printed 117.9 min; 68 passed, 0 failed; signoff run signoff/gyrosar.toml 906 s, SIGNOFF OPEN, every figure the same as in the results table; dc runs 89-140 s each, first 103-128 s, wake 249-274 s, power 161 s, pd 71-83 s, eight to ten side by side.
 
+2. **With the model, a signoff run of gyrosar took 30.8 minutes** (163.7 CPU-minutes, the tree
+   before the fix, 2026-12-25), over the 30 aimed at. Cause: signoff runs each fault's rows with two
+   jobs, so the model's fault (bridge_unit) ran its three corners in two waves of one transistor run
+   each, 19.5 us of eight levels after one wake (380-444 s a run): its faults check took 810 s. Fix:
+   the model bench takes its eight codes from two transients a corner (levels 1-4 and 5-8, each after
+   its own wake) side by side, with steps up to 2 ns between edges (175-204 s each, the same
+   transistor codes as before at the three corners). Clean-clone CI of commit 9edc4a2: 22.7 minutes,
+   160.4 CPU-minutes (the faults check 310 s).
+
 ## Model bench
 
 1. **The comparator's noise estimate from one operating point spread 5 to 1 between corners**
