@@ -13,6 +13,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import codes  # noqa: E402
+import ngrun  # noqa: E402
 import settle  # noqa: E402
 import trim  # noqa: E402
 import wrdata  # noqa: E402
@@ -26,10 +27,16 @@ BITS = 10
 VREF = 1.2                   # the bench's reference, V
 LSB = 2 * VREF / 2 ** BITS
 F_AC = 1e6                   # model_cdac: AC currents read at 1 MHz
-V_CLAMPS = [0.05, 0.15, 0.25, 0.35]   # model_noise: comparator outputs held at the middles of four
-V_END = 0.4                  # equal slices of their rise to the end of the integration
+V_START = 0.05               # model_tint: the pair's drains X, then the outputs O, start to rise here,
+V_END = 0.4                  # and the integration ends with the outputs' mean here
+NSLICE = 4                   # model_noise: held levels a phase, the middles of equal slices of its rise
+F_GAIN = 1e6                 # the held states' transconductance read here, below their poles
+R_OUT = 1e6                  # model_noise: volts per ampere of its outputs
 TCLK = 62.5e-9
-T_FIRST_VALID = 5.2705e-6    # the controller's first VALID after the benches' wake at 150 ns
+# the clock edge (20.5 ns + k x 62.5 ns) of the first VALID after the benches' wake at 150 ns: edge
+# 83, 81 cycles after WAKE (README: timing)
+T_FIRST_VALID = 5.2080e-6
+VALID_TOL = 10e-9            # VALID rises within this of its clock edge
 T_FRAME = 2e-6
 STEP_AFTER_VALID = 20e-9     # the input steps in the track, 20 ns after VALID
 # the dc bench's eight levels: centre of code 64 + 128 (level - 1) + the low bits of levels.inc
@@ -60,21 +67,9 @@ def fill(template, fields):
 
 def run_ngspice(deck, work, want=()):
     """Runs deck in work; its log must be clean and hold every 'name = number' in want."""
-    log = deck.with_suffix(".log")
     print(f"model: ngspice {deck.name}", flush=True)
-    try:
-        with open(log, "w") as f:
-            rc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=f, stderr=subprocess.STDOUT,
-                                timeout=NGSPICE_TIMEOUT).returncode
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
-    text = log.read_text(errors="replace")
-    if rc != 0:
-        raise ModelError(f"{deck.name}: ngspice exit code {rc}; see {log}")
-    for bad in ("aborted", "Timestep too small", "fatal", "Error on line", "failed"):
-        if bad in text:
-            raise ModelError(f"{deck.name}: '{bad}' in {log}")
-    return {k: read_figure(text, k, log) for k in want}
+    text = ngrun.run(deck, work, NGSPICE_TIMEOUT, ModelError, bad=ngrun.BAD + ("failed",))
+    return {k: read_figure(text, k, deck.with_suffix(".log")) for k in want}
 
 
 def read_figure(text, name, where):
@@ -97,7 +92,7 @@ def cdac_copies():
     lines, prints = [], []
     copies = [f"b{k}" for k in range(BITS)] + ["top", "l"]
     for name in copies:
-        k = int(name[1:]) if name[0] == "b" and name != "bd" else None
+        k = int(name[1:]) if name[0] == "b" else None
         ac_ref = " ac 1" if k is not None else ""
         ac_top = " ac 1" if name == "top" else ""
         ac_l = " ac 1" if name == "l" else ""
@@ -147,17 +142,39 @@ def capacitances(figs):
 
 # ---- comparator noise
 
-def comp_noise(path, t_int):
-    """Input-referred noise (V rms) of an integration of length t_int: the spectrum weighted by the
-    integrator's |sinc(pi f t)|^2 (white noise S gives S / (2 t))."""
-    cols = wrdata.read(path, ["frequency", "inoise_spectrum"], ModelError, 20)
+def noise_state(path):
+    """One held state of model_noise: frequencies, its output current's noise (A/rtHz) and its
+    transconductance (A/V, from output over input-referred noise at F_GAIN)."""
+    cols = wrdata.read(path, ["frequency", "onoise_spectrum", "inoise_spectrum"], ModelError, 20)
     f = np.array(cols["frequency"])
-    s2 = np.array(cols["inoise_spectrum"]) ** 2
-    if t_int <= 0:
-        raise ModelError(f"noise: integration time {t_int} s")
-    w = np.sinc(f * t_int) ** 2           # numpy's sinc(x) = sin(pi x) / (pi x)
-    y = s2 * w
-    return math.sqrt(float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(f))))
+    i_n = np.array(cols["onoise_spectrum"]) / R_OUT
+    v_n = np.array(cols["inoise_spectrum"])
+    if np.any(i_n <= 0) or np.any(v_n <= 0):
+        raise ModelError(f"{path}: a noise density is not positive")
+    k = int(np.argmin(np.abs(f - F_GAIN)))
+    return f, i_n, i_n[k] / v_n[k]
+
+
+def comp_noise(states):
+    """Input-referred noise (V rms) of one decision, from held states (path, dt): the comparator
+    spends dt in each. The charge that the input puts on the integrating nodes is v sum(g dt); the
+    noise current's, with its PSD averaged over the window T = sum(dt), has the variance
+    integral(S(f) T^2 sinc^2(f T) df) (white noise S: S T / 2). sigma is their ratio."""
+    if not states or any(dt <= 0 for _, dt in states):
+        raise ModelError(f"noise: held states and times {states}")
+    t = sum(dt for _, dt in states)
+    f0, s_bar, g_dt = None, 0.0, 0.0
+    for path, dt in states:
+        f, i_n, g = noise_state(path)
+        if f0 is None:
+            f0 = f
+        elif len(f) != len(f0) or np.any(np.abs(f / f0 - 1) > 1e-6):
+            raise ModelError(f"{path}: frequencies unlike the first state's")
+        s_bar = s_bar + dt * i_n ** 2 / t
+        g_dt += dt * g
+    y = s_bar * (t * np.sinc(f0 * t)) ** 2           # numpy's sinc(x) = sin(pi x) / (pi x)
+    q2 = float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(f0)))
+    return math.sqrt(q2) / g_dt
 
 
 # ---- spectrum
@@ -286,7 +303,7 @@ def tran_codes(path, n):
     if len(found) < n:
         raise ModelError(f"{Path(path).name}: {len(found)} VALID pulses, {n} expected")
     for (t, _), want in zip(found, [T_FIRST_VALID + i * T_FRAME for i in range(n)]):
-        if abs(t - want) > TCLK:
+        if not 0 <= t - want <= VALID_TOL:
             raise ModelError(f"{Path(path).name}: a VALID at {t * 1e6:.4f} us, {want * 1e6:.4f} us expected")
     return [c for _, c in found[:n]]
 
@@ -319,7 +336,7 @@ def end_tran(work, half, proc, n):
     rc = proc.wait(timeout=NGSPICE_TIMEOUT)
     log = work / f"model_tran_{half}.log"
     text = log.read_text(errors="replace")
-    if rc != 0 or any(b in text for b in ("aborted", "Timestep too small", "fatal", "Error on line")):
+    if rc != 0 or any(b in text for b in ngrun.BAD):
         raise ModelError(f"model_tran_{half}.sp: ngspice failed (exit {rc}); see {log}")
     return tran_codes(work / f"model_tran_{half}.dat", n)
 
@@ -367,17 +384,28 @@ def main():
     caps = capacitances(figs)
 
     # comparator: noise, thresholds at trim 15, 16, 17 and 16 with HS
+    deck = work / "model_tint.sp"
+    deck.write_text(fill(HERE / "model_tint.sp", dict(common, VSTART=V_START, VEND=V_END)))
+    tint = run_ngspice(deck, work, ["t_x_ns", "t_o_ns", "x_at_o0"])
+    t_x, t_o = tint["t_x_ns"] * 1e-9, tint["t_o_ns"] * 1e-9
+    if not tint["x_at_o0"] > V_START:
+        raise ModelError(f"model_tint: X at {tint['x_at_o0']} V when the outputs start, below {V_START} V")
+    x_levels = [V_START + (tint["x_at_o0"] - V_START) * (k + 0.5) / NSLICE for k in range(NSLICE)]
+    o_levels = [V_START + (V_END - V_START) * (k + 0.5) / NSLICE for k in range(NSLICE)]
+    runs, states = [], []
+    for phase, levels, src, out, vin, dt in (("x", x_levels, "vxha", "noa", "vina", t_x),
+                                             ("o", o_levels, "vohb", "nob", "vinb", t_o)):
+        for k, v in enumerate(levels):
+            runs += [f"alter {src} dc = {v:.4f}", f"noise v({out}) {vin} dec 20 100 10g",
+                     f"setplot noise{2 * len(states) + 1}",
+                     f"wrdata model_noise_{phase}{k}.dat onoise_spectrum inoise_spectrum"]
+            states.append((work / f"model_noise_{phase}{k}.dat", dt / NSLICE))
     deck = work / "model_noise.sp"
-    runs = []
-    for k, v in enumerate(V_CLAMPS):
-        runs += [f"alter voc dc = {v}", "noise v(no1, no2) vin dec 20 100 10g", f"setplot noise{2 * k + 1}",
-                 f"wrdata model_noise_{k}.dat inoise_spectrum"]
     deck.write_text(fill(HERE / "model_noise.sp", dict(
-        common, VCLAMPS=", ".join(f"{v:g}" for v in V_CLAMPS), VEND=V_END, NOISE_RUNS="\n".join(runs))))
-    t_int = run_ngspice(deck, work, ["t_int_ns"])["t_int_ns"] * 1e-9
-    # the integration passes through each slice for about the same time: the mean of the variances
-    sigma_n = math.sqrt(sum(comp_noise(work / f"model_noise_{k}.dat", t_int) ** 2
-                            for k in range(len(V_CLAMPS))) / len(V_CLAMPS))
+        common, XLEVELS=", ".join(f"{v:.3f}" for v in x_levels), OLEVELS=", ".join(f"{v:.3f}" for v in o_levels),
+        NOISE_RUNS="\n".join(runs))))
+    run_ngspice(deck, work)
+    sigma_n = comp_noise(states)
     tcom = trim.common_fields(env)
     try:
         thr = {(c, h): trim.raw_threshold(work, tcom, vdd, c, h, f"thr_{c}{'_hs' if h else ''}")[0]
@@ -431,7 +459,8 @@ def main():
     print(f"cpt_ff = {caps['cpt'] * 1e15:.4f}")
     print(f"cu_ff = {caps['c5'] * 1e15:.4f}")
     print(f"comp_noise_mv = {sigma_n * 1e3:.4f}")
-    print(f"t_int_ns = {t_int * 1e9:.4f}")
+    print(f"t_x_ns = {t_x * 1e9:.4f}")
+    print(f"t_o_ns = {t_o * 1e9:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"hs_shift_mv = {hs_shift * 1e3:.4f}")
     print(f"thr16_mv = {thr[(16, False)] * 1e3:.4f}")

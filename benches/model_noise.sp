@@ -1,4 +1,4 @@
-* model_noise: the comparator's input-referred noise while it integrates, and how long it does
+* model_noise: the comparator's noise while it integrates, at held levels of its two phases
 .include @HEADER@
 .include @NETLIST@
 * KLU breaks .noise
@@ -7,37 +7,38 @@
 vdd vdda 0 {vdd}
 vcm cm 0 {vref / 2}
 
-* .noise: evaluating (CLKC high), both outputs held at one level of their rise through the
-* integration (@VCLAMPS@ V in turn); their currents, turned into volts by 1 V/A, are the
-* output; the input is INP against INN
-vin inp cm dc 0 ac 1
-xn vdda 0 inp cm vdda qn vdda 0 0 0 0 0 comp
-cqn qn 0 5f
-vo1 xn.o1 oc 0
-vo2 xn.o2 oc 0
-voc oc 0 0
-ho1 no1 0 vo1 1
-ho2 no2 0 vo2 1
+* evaluating (CLKC high) with the integrating nodes held by sources; the output is the difference
+* of the currents into them (1 Mohm: 1 V for 1 uA), the input INP against INN
+* X phase: the pair's drains X held at @XLEVELS@ V in turn, the outputs O at VSSA
+vina ina cm dc 0 ac 1
+xa vdda 0 ina cm vdda qa vdda 0 0 0 0 0 comp
+cqa qa 0 5f
+vxa1 xa.x1 xha 0
+vxa2 xa.x2 xha 0
+vxha xha 0 0
+voa1 xa.o1 0 0
+voa2 xa.o2 0 0
+fxa1 0 noa vxa1 1
+foa1 0 noa voa1 1
+fxa2 noa 0 vxa2 1
+foa2 noa 0 voa2 1
+rnoa noa 0 1meg
 
-* transient: one decision at 1 mV, CLKC through 50 ohm with a 1 ns edge; the integration ends
-* when the outputs' mean reaches @VEND@ V
-vd inpt cm 1m
-vck ck 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
-rck ck clkct 50
-xt vdda 0 inpt cm clkct qt vdda 0 0 0 0 0 comp
-cqt qt 0 5f
-.csparam vhalf = {vdd / 2}
+* O phase: the outputs held at @OLEVELS@ V in turn, X free
+vinb inb cm dc 0 ac 1
+xb vdda 0 inb cm vdda qb vdda 0 0 0 0 0 comp
+cqb qb 0 5f
+vob1 xb.o1 ohb 0
+vob2 xb.o2 ohb 0
+vohb ohb 0 0
+fob1 0 nob vob1 1
+fob2 nob 0 vob2 1
+rnob nob 0 1meg
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 @NOISE_RUNS@
-tran 0.01n 40n
-let ocm = (v(xt.o1) + v(xt.o2)) / 2
-meas tran t_clk when v(clkct) = vhalf rise=1
-meas tran t_end when ocm = @VEND@ rise=1
-let t_int_ns = (t_end - t_clk) * 1e9
-echo "t_int_ns = $&t_int_ns"
 .endc
 .end

@@ -12,6 +12,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from codes import crossings  # noqa: E402  (the same edge finder as the converter benches)
+import ngrun  # noqa: E402
 ROOT = HERE.parent
 VVP = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
 
@@ -190,25 +191,17 @@ def child_cpu():
 
 
 def run_ngspice(deck, workdir, out, stops=False):
-    log = deck.with_suffix(".log")
     print(f"trim: ngspice {deck.name}", file=sys.stderr, flush=True)
     cpu0 = child_cpu()
-    try:
-        with open(log, "w") as f:
-            rc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=f,
-                                stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT).returncode
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
-    text = log.read_text(errors="replace")
+    text = ngrun.run(deck, workdir, NGSPICE_TIMEOUT, BenchError, bad=())
+    log = deck.with_suffix(".log")
     if stops:
         # the run ends on its stop condition
         if not re.search(r"condition met: stop +when", text):
             raise BenchError(f"{deck.name}: the run did not reach its stop condition; see {log}")
         text = re.sub(r"^doAnalyses: pause requested$", "", text, flags=re.M)
     print(f"trim: {deck.name} done, {child_cpu() - cpu0:.1f} CPU-s", file=sys.stderr, flush=True)
-    if rc != 0:
-        raise BenchError(f"{deck.name}: ngspice exit code {rc}; see {log}")
-    for bad in ("aborted", "Timestep too small", "doAnalyses", "fatal", "Error on line"):
+    for bad in ngrun.BAD + ("doAnalyses",):
         if bad in text:
             raise BenchError(f"{deck.name}: '{bad}' in {log}")
     delv = {}

@@ -376,22 +376,25 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        fault of the model
      - medium
      - none needed at 1 LSB; the kickback that the model leaves out is listed
-     - the model (each corner's parameters from the signoff run) at dc_first's codes 2, 444, 700 and
-       1021 and at 60, 188, 699, 701, the first code after a wake, against the first bench's
-       transistor codes: tt and ss_cold exact at all; ff_hot 1021 where the transistors read 1019
-       (2 LSB, the kickback of DR10), with and without the model's noise; at ff_hot 2, 444 and 700
-       read one high with the noise (each run's first frame draws the same seeded noise) and exact
-       without it
+     - the model (each corner's parameters from the model bench) at dc_first's codes 2, 444, 700 and
+       1021, the first code after a wake, against the first bench's transistor codes (CI of
+       9edc4a2): tt and ss_cold exact at all four; ff_hot 2 and 1021 where the transistors read 3
+       and 1019 (2 LSB at 1021, the kickback of DR10), 444 and 700 exact. With the first noise
+       estimate (R5.2), also 60, 188, 699, 701: exact at tt and ss_cold
      - listed (model_kickback)
    * - R5.2
      - the comparator's noise estimate from .noise at one held state spread 5 to 1 over the corners
-       (0.38 / 0.07 / 0.58 mV at tt / ss_cold / ff_hot, outputs held at 0.2 V)
+       (0.38 / 0.07 / 0.58 mV at tt / ss_cold / ff_hot, outputs held at 0.2 V); the first mend, four
+       held output levels over a window from CLKC's rise, counted 2 ns of the tail turning on and
+       left out the pair's own integration on its drains (0.45 / 0.13 / 0.66 mV, ENOB 9.26 at
+       ff_hot in the CI of 9edc4a2)
      - medium
-     - four held states over the integration (0.05, 0.15, 0.25, 0.35 V) and the mean of their
-       variances (doc/notes.md, model bench)
-     - 0.45 / 0.13 / 0.66 mV (model bench, signoff run): over the architecture's 0.4 mV at ff_hot;
-       ENOB 9.26 there against 8.8
-     - met for enob; the stretch row missed (enob_stretch)
+     - the window's two phases measured (model_tint.sp: the pair charging X, then the outputs);
+       held states in each; the noise charge over the signal charge (doc/notes.md, model bench)
+     - comparator waveform at ff_hot (model_tint's transient): tail on 2 ns after CLKC, X phase
+       0.24 ns, output phase 0.19 ns; estimate 0.15 / 0.10 / 0.19 mV (scratch runs on the CI run's
+       netlists); the model bench's figures in the README
+     - met for enob (see the README for the stretch row)
    * - R5.3
      - the planted model fault must move a figure that the transistors can't hide: the transistor run
        converts with the same faulty bridge, so model_agree does not see it

@@ -33,8 +33,8 @@ def one(pattern, text, what):
     return found[0]
 
 
-def read_session(text, corner):
-    """Figures of one sta.tcl session's log: setup and hold slack (ns), antenna nets."""
+def read_timing(text, corner):
+    """Figures of sta.tcl's log for one corner: setup and hold slack (ns), antenna nets."""
     name = one(r"^corner (\S+)$", text, "corner line")
     if name != corner:
         raise FlowError(f"the log is of corner {name}, not {corner}")
@@ -66,14 +66,14 @@ def read_route(report, log):
     return count
 
 
-def figures(sessions, drc):
-    """The three figures from the router's count and each corner's session: the worst of the corners."""
-    if sorted(sessions) != sorted(CORNERS):
-        raise FlowError(f"corners {sorted(sessions)}, expected {sorted(CORNERS)}")
+def figures(timing, drc):
+    """The three figures from the router's count and each corner's timing: the worst of the corners."""
+    if sorted(timing) != sorted(CORNERS):
+        raise FlowError(f"corners {sorted(timing)}, expected {sorted(CORNERS)}")
     return {
-        "violations": drc + max(sessions[c]["antenna"] for c in CORNERS),
-        "setup_slack_ns": min(sessions[c]["setup"] for c in CORNERS),
-        "hold_slack_ns": min(sessions[c]["hold"] for c in CORNERS),
+        "violations": drc + max(timing[c]["antenna"] for c in CORNERS),
+        "setup_slack_ns": min(timing[c]["setup"] for c in CORNERS),
+        "hold_slack_ns": min(timing[c]["hold"] for c in CORNERS),
     }
 
 
@@ -145,7 +145,7 @@ def main():
     say(f"detailed routing: {drc} violations")
 
     # each corner alone
-    sessions = {}
+    timing = {}
     for corner in CORNERS:
         libs = var[f"{corner.upper()}_LIB_FILES"].split()
         if len(libs) != 1 or not os.path.isfile(libs[0]):
@@ -158,11 +158,11 @@ def main():
                                 cwd=ROOT, env=cenv, stdout=f, stderr=subprocess.STDOUT).returncode
         if rc:
             raise FlowError(f"{corner} corner: openroad failed (exit {rc}); see {os.path.relpath(log, ROOT)}")
-        sessions[corner] = s = read_session(read_file(log), corner)
+        timing[corner] = s = read_timing(read_file(log), corner)
         say(f"{corner} corner: setup {s['setup']:.3f} ns, hold {s['hold']:.3f} ns, {s['antenna']} antenna nets")
 
     say(f"whole run {time.time() - t0:.0f} s, CPU {cpu() - c0:.0f} s (user and system)")
-    for name, value in figures(sessions, drc).items():
+    for name, value in figures(timing, drc).items():
         print(f"{name} = {value}", flush=True)
 
 

@@ -1,20 +1,20 @@
 // reset_tb: unknown outputs of sar_ctrl around reset
 `timescale 1ns / 1ps
 
-// sar_ctrl alone from Icarus's all-unknown start: RST_N low from time 0 with the clock running and
-// WAKE, COMP known, released at 300 ns; then WAKE raised and the controller run to its first code.
-// Every output bit is sampled each half cycle, 15 ns after the edge, from the first falling clock
-// edge in reset (by then the flops of both clock edges have seen RST_N low at an edge) to the end
-// of the run; a bit unknown (X or Z) at any sample counts once. The bits unknown before that are
-// printed, not counted: RST_N low since time 0 gives the flops no edge of their own to see.
+// sar_ctrl alone from Icarus's all-unknown start: RST_N unknown at time 0, asserted (low) at 5 ns
+// with the clock running and WAKE, COMP known, released at 300 ns; then WAKE raised and the
+// controller run to its first code. Every output bit is sampled 1 ns after the assertion and each
+// half cycle, 15 ns after the edge, to the end of the run; a bit unknown (X or Z) at any sample
+// counts once. The bits unknown before the assertion are printed, not counted.
 // Prints "x_outputs = N" and the end marker "reset_tb: end".
 module reset_tb;
     localparam real TCLK = 62.5;
+    localparam real T_ASSERT = 5.0;
     localparam real T_RELEASE = 300.0;
     localparam int NBITS = 41;             // pd samp st dp dn clkc trim hs dout valid
 
     logic clk;
-    logic rst_n = 1'b0, wake = 1'b0, comp = 1'b0;
+    logic rst_n = 1'bx, wake = 1'b0, comp = 1'b0;
     logic pd, samp, st, clkc, hs, valid;
     logic [9:0] dp, dn, dout;
     logic [4:0] trim;
@@ -67,10 +67,8 @@ module reset_tb;
     int nreset = 0, nafter = 0, ncodes = 0;
     bit sampling = 1'b0;
 
-    // from the first falling edge on
-    always @(negedge clk) sampling = 1'b1;
-    always @(clk) if (sampling) begin
-        #15;
+    // one sample: in reset or after it
+    task automatic take();
         if (rst_n === 1'b0) begin
             in_reset |= unknown(outs());
             nreset++;
@@ -78,21 +76,26 @@ module reset_tb;
             after |= unknown(outs());
             nafter++;
         end
+    endtask
+
+    // from the assertion on
+    always @(clk) if (sampling) begin
+        #15;
+        take();
     end
     always @(posedge valid) ncodes++;
 
     initial begin
         int n;
-        // before the first falling edge
-        #10;
+        // before the assertion
+        #(T_ASSERT - 1.0);
         first = unknown(outs());
-        $display("reset_tb: not counted: %0d output bits unknown at 10 ns, before any clock edge",
-                 count(first));
-        #25.5;
-        first = unknown(outs());
-        $display("reset_tb: not counted: %0d output bits unknown at 35.5 ns, after the first rising edge:%s",
-                 count(first), names(first));
-        #(T_RELEASE - 35.5) rst_n = 1'b1;
+        $display("reset_tb: not counted: %0d output bits unknown at %.1f ns, before RST_N is asserted",
+                 count(first), $realtime);
+        #1.0 rst_n = 1'b0;
+        #1.0 take();
+        sampling = 1'b1;
+        #(T_RELEASE - T_ASSERT - 1.0) rst_n = 1'b1;
         repeat (8) @(posedge clk);
         #20 wake = 1'b1;
         // to the first code: WAIT + 2 + 22 + 32 cycles

@@ -18,37 +18,37 @@ def case(name):
     return flow.read_file(os.path.join(CASES, name))
 
 
-def session(name, corner):
-    return flow.read_session(case(name), corner)
+def timing(name, corner):
+    return flow.read_timing(case(name), corner)
 
 
-class Session(unittest.TestCase):
+class Timing(unittest.TestCase):
     def test_known_answer(self):
         # to 0.1 ps: a swapped sign or a factor of 2 is far outside
-        s = session("flow_sta_slow.txt", "slow")
+        s = timing("flow_sta_slow.txt", "slow")
         self.assertAlmostEqual(s["setup"], 15.6691, delta=1e-4)
         self.assertAlmostEqual(s["hold"], 0.5743, delta=1e-4)
         self.assertEqual(s["antenna"], 0)
-        s = session("flow_sta_fast_setup.txt", "fast")
+        s = timing("flow_sta_fast_setup.txt", "fast")
         self.assertAlmostEqual(s["setup"], -1.125, delta=1e-4)
         self.assertAlmostEqual(s["hold"], 0.31, delta=1e-4)
         self.assertEqual(s["antenna"], 2)
 
     def test_garbled(self):
         with self.assertRaises(flow.FlowError):
-            session("flow_sta_garbled.txt", "slow")
+            timing("flow_sta_garbled.txt", "slow")
 
     def test_no_hold(self):
         with self.assertRaises(flow.FlowError):
-            session("flow_sta_no_hold.txt", "slow")
+            timing("flow_sta_no_hold.txt", "slow")
 
-    def test_two_sessions_in_one_log(self):
+    def test_two_runs_in_one_log(self):
         with self.assertRaises(flow.FlowError):
-            session("flow_sta_twice.txt", "fast")
+            timing("flow_sta_twice.txt", "fast")
 
     def test_wrong_corner(self):
         with self.assertRaises(flow.FlowError):
-            session("flow_sta_fast.txt", "slow")
+            timing("flow_sta_fast.txt", "slow")
 
     def test_missing(self):
         with self.assertRaises(flow.FlowError):
@@ -80,22 +80,22 @@ class Route(unittest.TestCase):
 class Worst(unittest.TestCase):
     def test_slow_setup_fast_hold(self):
         # the flow's own run: setup worst at slow, hold worst at fast
-        f = flow.figures({"slow": session("flow_sta_slow.txt", "slow"),
-                          "fast": session("flow_sta_fast.txt", "fast")}, 0)
+        f = flow.figures({"slow": timing("flow_sta_slow.txt", "slow"),
+                          "fast": timing("flow_sta_fast.txt", "fast")}, 0)
         self.assertEqual(f["violations"], 0)
         self.assertAlmostEqual(f["setup_slack_ns"], 15.6691, delta=1e-4)
         self.assertAlmostEqual(f["hold_slack_ns"], 0.1034, delta=1e-4)
 
     def test_fast_setup_slow_hold(self):
-        f = flow.figures({"slow": session("flow_sta_slow_hold.txt", "slow"),
-                          "fast": session("flow_sta_fast_setup.txt", "fast")}, 3)
+        f = flow.figures({"slow": timing("flow_sta_slow_hold.txt", "slow"),
+                          "fast": timing("flow_sta_fast_setup.txt", "fast")}, 3)
         self.assertEqual(f["violations"], 5)
         self.assertAlmostEqual(f["setup_slack_ns"], -1.125, delta=1e-4)
         self.assertAlmostEqual(f["hold_slack_ns"], -0.042, delta=1e-4)
 
     def test_corner_missing(self):
         with self.assertRaises(flow.FlowError):
-            flow.figures({"slow": session("flow_sta_slow.txt", "slow")}, 0)
+            flow.figures({"slow": timing("flow_sta_slow.txt", "slow")}, 0)
 
 
 class Script(unittest.TestCase):

@@ -97,33 +97,55 @@ class Capacitances(unittest.TestCase):
 
 
 class Noise(unittest.TestCase):
-    def write(self, rows):
-        d = tempfile.mkdtemp()
-        p = Path(d) / "noise.dat"
-        p.write_text(" frequency inoise_spectrum\n" + "".join(f" {f:.6e} {s:.6e}\n" for f, s in rows))
+    F = np.logspace(2, 10.5, 400)
+
+    def state(self, g, e_n, f=None):
+        """A held state of transconductance g (A/V) and white input-referred noise e_n (V/rtHz)."""
+        f = self.F if f is None else f
+        p = Path(tempfile.mkdtemp()) / "noise.dat"
+        p.write_text(" frequency onoise_spectrum inoise_spectrum\n"
+                     + "".join(f" {x:.6e} {e_n * g * model.R_OUT:.6e} {e_n:.6e}\n" for x in f))
         return p
 
     def test_white(self):
-        # S = (20 nV)^2/Hz integrated over 3 ns: sqrt(S / (2 t)) = 0.258 mV
-        f = np.logspace(2, 10.5, 400)
-        p = self.write([(x, 20e-9) for x in f])
-        self.assertAlmostEqual(model.comp_noise(p, 3e-9) * 1e3, 20e-9 / math.sqrt(6e-9) * 1e3, delta=0.005)
+        # one state, 20 nV/rtHz integrated over 3 ns: sqrt(S / (2 t)) = 0.258 mV
+        s = model.comp_noise([(self.state(2e-3, 20e-9), 3e-9)])
+        self.assertAlmostEqual(s * 1e3, 20e-9 / math.sqrt(6e-9) * 1e3, delta=0.005)
 
     def test_longer_integration(self):
-        f = np.logspace(2, 10.5, 400)
-        p = self.write([(x, 20e-9) for x in f])
-        self.assertAlmostEqual(model.comp_noise(p, 3e-9) / model.comp_noise(p, 12e-9), 2.0, delta=0.05)
+        p = self.state(2e-3, 20e-9)
+        self.assertAlmostEqual(model.comp_noise([(p, 3e-9)]) / model.comp_noise([(p, 12e-9)]), 2.0, delta=0.05)
+
+    def test_two_phases_both_orders(self):
+        # 0.2 ns at 2 mS and 4 nV, 0.3 ns at 0.1 mS and 40 nV: the charges add, so
+        # sigma^2 = sum(dt (g e)^2) / (2 sum(dt g)^2); swapping the times changes it
+        x, o = self.state(2e-3, 4e-9), self.state(1e-4, 40e-9)
+
+        def want(dx, do):
+            return math.sqrt((dx * (2e-3 * 4e-9) ** 2 + do * (1e-4 * 40e-9) ** 2) / 2) / (dx * 2e-3 + do * 1e-4)
+        a = model.comp_noise([(x, 0.2e-9), (o, 0.3e-9)])
+        b = model.comp_noise([(x, 0.3e-9), (o, 0.2e-9)])
+        self.assertAlmostEqual(a / want(0.2e-9, 0.3e-9), 1.0, delta=0.02)
+        self.assertAlmostEqual(b / want(0.3e-9, 0.2e-9), 1.0, delta=0.02)
+        self.assertGreater(a, 1.2 * b)
+
+    def test_frequencies_differ(self):
+        with self.assertRaises(model.ModelError):
+            model.comp_noise([(self.state(2e-3, 4e-9), 1e-9), (self.state(2e-3, 4e-9, self.F * 1.1), 1e-9)])
 
     def test_garbled(self):
-        d = tempfile.mkdtemp()
-        p = Path(d) / "noise.dat"
-        p.write_text(" frequency inoise_spectrum\n 1e2 x\n")
+        p = Path(tempfile.mkdtemp()) / "noise.dat"
+        p.write_text(" frequency onoise_spectrum inoise_spectrum\n 1e2 x 1e-9\n")
         with self.assertRaises(model.ModelError):
-            model.comp_noise(p, 3e-9)
+            model.comp_noise([(p, 1e-9)])
 
     def test_missing(self):
         with self.assertRaises(model.ModelError):
-            model.comp_noise(Path("/nonexistent/noise.dat"), 3e-9)
+            model.comp_noise([(Path("/nonexistent/noise.dat"), 1e-9)])
+
+    def test_no_time(self):
+        with self.assertRaises(model.ModelError):
+            model.comp_noise([(self.state(2e-3, 4e-9), 0.0)])
 
 
 class Codes(unittest.TestCase):
@@ -148,19 +170,25 @@ class Codes(unittest.TestCase):
             model.read_codes(d / "g.txt", 2)
 
     def test_tran_codes(self):
-        # VALID pulses at the expected times with the eight codes on DOUT
+        # VALID pulses about 5 ns after their clock edges with the eight codes on DOUT; then one a cycle late
         d = Path(tempfile.mkdtemp())
         rows, t = [], 0.0
         valid = [model.T_FIRST_VALID + i * model.T_FRAME for i in range(8)]
         while t < valid[-1] + 200e-9:
-            k = max([i for i, v in enumerate(valid) if v <= t], default=None)
-            on = k is not None and t < valid[k] + 62.5e-9
+            k = max([i for i, v in enumerate(valid) if v + 5e-9 <= t], default=None)
+            on = k is not None and t < valid[k] + 67.5e-9
             code = model.LEVEL_CODES[k] if k is not None else 0
             rows.append([t, 1.8, 1.8 if on else 0.0] + [1.8 if code >> b & 1 else 0.0 for b in range(9, -1, -1)])
             t += 5e-9
         head = " time v(wake) v(valid) " + " ".join(f"v(dout{b})" for b in range(9, -1, -1))
         (d / "t.dat").write_text(head + "\n" + "".join(" ".join(f"{v:.9e}" for v in r) + "\n" for r in rows))
         self.assertEqual(model.tran_codes(d / "t.dat", 8), model.LEVEL_CODES)
+        late = [list(r) for r in rows]
+        for r in late:
+            r[0] += 62.5e-9
+        (d / "l.dat").write_text(head + "\n" + "".join(" ".join(f"{v:.9e}" for v in r) + "\n" for r in late))
+        with self.assertRaises(model.ModelError):
+            model.tran_codes(d / "l.dat", 8)
 
     def test_linearity(self):
         # one code twice as wide as the rest: DNL +1 there, -1/1022 elsewhere

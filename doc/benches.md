@@ -284,13 +284,16 @@ model_cdac.sp    one dac2 with its comparator per copy, in the converting state,
                  TOP's whole capacitance (TOP moved), L's whole capacitance (L moved). The parasitics
                  cpt and cpl are the wholes less what the array accounts for; CS and CD are taken as
                  one unit each (c5, c0), as drawn. Wire loads are the schematic's estimates.
-model_noise.sp   the comparator evaluating with both outputs held at 0.05, 0.15, 0.25 and 0.35 V in
-                 turn (the middles of four slices of their rise to 0.4 V, where the integration
-                 ends): .noise of the outputs' currents, referred to INP - INN; a transient of one
-                 decision gives the integration time t_int (CLKC's 50 % to the outputs' mean at 0.4 V).
-                 sigma_n is the root mean of the four variances, each the spectrum weighted by the
-                 integrator's sinc^2(pi f t_int). An estimate: ngspice has no periodic noise analysis
-                 and its devices are silent in transient.
+model_tint.sp    one decision of the comparator at 1 mV: how long its pair charges its drains X (from
+                 X's mean at 0.05 V to the outputs' mean at 0.05 V, t_x) and then its outputs O (on to
+                 0.4 V, where regeneration takes over, t_o), and X at the outputs' start.
+model_noise.sp   the comparator evaluating with its integrating nodes held by sources: X at the middles
+                 of four slices of its rise (the outputs at VSSA), then the outputs at 0.09 to 0.32 V
+                 (X free); .noise of the difference of the currents into the holding sources, and the
+                 held state's transconductance from it over the input-referred noise at 1 MHz.
+                 sigma_n is the noise charge, its PSD averaged over the window t_x + t_o and weighted
+                 by that window's sinc^2(pi f t), over the signal charge sum(g dt). An estimate:
+                 ngspice has no periodic noise analysis and its devices are silent in transient.
 thr_*.sp         trim_raw.sp at TRIM 16, 17, 15 and at 16 with HS: the threshold, the step
                  (half of T17 - T15) and HS's shift
 refsettle.sp     benches/refsettle.sp: VREFBUF's offset from VREFIN (voff_mv) and its error 125 ns
@@ -301,7 +304,7 @@ It then compiles the model (model/gyrosar_model.sv, rtl/sar_ctrl.sv, model/model
 runs 4100 conversions of a -1 dBFS tone in bin 501 of 4096 (61.157 kHz), drops the first four, and
 takes the spectrum with NumPy's FFT (no window, coherent, DC left out, the tone one bin); then the
 eight levels of the dc bench in turn after one wake, as the transistor run has them. Prints the
-parameters it read (cb_ff, cpt_ff, cu_ff, comp_noise_mv, t_int_ns, trim_step_mv, hs_shift_mv,
+parameters it read (cb_ff, cpt_ff, cu_ff, comp_noise_mv, t_x_ns, t_o_ns, trim_step_mv, hs_shift_mv,
 thr16_mv, vref_off_mv, ref_err_msb_mv), then sndr_db, sfdr_db, enob ((SNDR - 1.76) / 6.02, no
 correction for the tone's -1 dBFS) and agree_lsb. It exits non-zero when a run fails, a file is
 missing or garbled, or a figure can't be read; a failing block run ends the transistor run.
@@ -312,10 +315,12 @@ The parameters go to model_params.txt in the run's folder, which `make model-lin
 model_tran: the eight DC levels in turn after one wake, whole circuit on transistors
 
 ```
-Template of benches/model.py. The bench of gyrosar_tb.inc (its levels written in) with WAKE up at
-150 ns; the input steps 20 ns after each VALID to the next level's code centre (levels.inc's codes
-65, 194, 324, 456, 592, 704, 789, 938), one frame a level; the first level is the first code after
-the wake. Writes VALID and DOUT for codes.py's reader.
+Template of benches/model.py, two runs a corner (levels 1-4 and 5-8). The bench of gyrosar_tb.inc
+(its levels written in) with WAKE up at 150 ns; the input steps 20 ns after each VALID's clock edge
+to the next level's code centre (levels.inc's codes 65, 194, 324, 456, 592, 704, 789, 938), one
+frame a level, 74 ns before the next sampling instant; the first level is the first code after the
+wake. Writes VALID and DOUT for codes.py's reader, which must find each VALID within 10 ns after
+its clock edge (81 cycles after WAKE, then every 32).
 ```
 
 ## benches/linearity.py

@@ -256,17 +256,33 @@ named.
    (0.38 mV at tt, 0.07 mV at ss_cold, 0.58 mV at ff_hot; outputs held at 0.2 V, model bench at
    each corner, 2026-12-25). Cause: with its outputs held at 0.2 V the input pair sits at the edge
    of triode at tt (VDS 71 mV) and in saturation at ss_cold (116 mV), and the input-referred
-   noise of the held state follows the pair's gain: 25 nV/rtHz at tt, 5.4 at ss_cold. One held
-   level is one instant of an integration that sweeps the outputs from 0 to about 0.4 V. Fix: four
-   held levels, the middles of four equal slices of that rise, and the mean of their variances
-   (0.45 / 0.13 / 0.66 mV in a scratch run with the same corners' netlists). Still an estimate:
-   ngspice has no periodic noise analysis and its devices are silent in transient.
-2. **A measure written `when v(clkct) = {vdd / 2}` failed in .control**: braces are not evaluated
+   noise of the held state follows the pair's gain: 25 nV/rtHz at tt, 5.4 at ss_cold. A first
+   mend held the outputs at four levels of their rise and took the mean of the variances over a
+   window from CLKC's rise (0.45 / 0.13 / 0.66 mV); it went into the clean-clone CI of 9edc4a2
+   and gave ENOB 9.26 at ff_hot.
+2. **That window and those held states were the wrong ones** (the comparator's waveform in the
+   model bench's transient at ff_hot, read after CI). The tail turns on through clkb about 2 ns
+   after CLKC's rise, and nothing integrates before it; then the pair charges its drains X for
+   0.24 ns, saturated (gm 2.2 mS, 4 nV/rtHz), and only the last 0.19 ns charges the outputs, with
+   the pair near triode (0.06-0.16 mS, 26-66 nV/rtHz). The first mend weighted that last phase's
+   input-referred noise over a 2.41 ns window, which makes it about three times too large. Fix:
+   benches/model_tint.sp measures both phases; model_noise.sp holds X at four levels of its rise
+   (the outputs on VSSA) and then the outputs at four levels (X free); the estimate is the noise
+   charge of the held states' currents, their PSD averaged over the window, over the signal charge
+   sum(g dt) (tests: two phases in both orders). Scratch runs on the CI run's netlists: 0.15 /
+   0.10 / 0.19 mV at tt / ss_cold / ff_hot, windows 0.45 / 0.61 / 0.43 ns. Still an estimate.
+3. **A measure written `when v(clkct) = {vdd / 2}` failed in .control**: braces are not evaluated
    there. Fix: `.csparam vhalf = {vdd / 2}` and `when v(clkct) = vhalf`.
-3. **NumPy 2 has no trapz**; the script integrates by the trapezoid rule itself.
-4. **The first run's bit caps came out negative**: the current into a holding source is the
+4. **NumPy 2 has no trapz**; the script integrates by the trapezoid rule itself.
+5. **The first run's bit caps came out negative**: the current into a holding source is the
    negative of the plate's charge current. Fix: the sign taken per reading (tests: the swapped
    sign must fail).
+6. **The transistor run's input stepped 12.5 ns before the sampling instant, not 20 ns after
+   VALID** (its waveform at ss_cold, read after CI: VALID rises at 5.2097 us, the bench's constant
+   said 5.2705 us, the time the model's record logs a code, one cycle after the edge). The reader's
+   one-cycle tolerance hid it. Fix: the first VALID's clock edge (5.2080 us, 81 cycles after WAKE)
+   as the constant, and each VALID must come within 10 ns after its edge; the steps now come 74 ns
+   before the sampling instant.
 
 ## Flow
 
