@@ -119,7 +119,8 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        signoff runs two corners at a time, the longest part of CI
      - model bench at three corners (``signoff sim``, -j 3): 175-204 s a transient, 3.5 min wall and
        23.4 CPU-minutes for the three corners, the same transistor codes as one transient of eight
-       with 0.5 ns steps (380-424 s each). CI: see DR11
+       with 0.5 ns steps (380-424 s each); 323-352 s each in CI, eight to ten runs side by side.
+       CI: see DR11
      - see DR11
    * - DR9
      - node L of the split CDAC had no reset and the LSB-side plates sampled VIN: the first code after
@@ -172,10 +173,12 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - met: 118 CPU-minutes against 150, 15.4 min against 30 on 8 cores. With the model, its fault,
        the controller's benches and flow (clean-clone ``.ci/run`` of commit 9edc4a2 under ``time``,
        empty HOME, 8 cores, 2026-12-25): 22.7 min wall, 9,470 s user + 156 s system = 160.4
-       CPU-minutes against 180; 117 passed, 0 failed; SIGNOFF PASS for both configurations. A
-       signoff run of the tree before the model's transistor run was split (one transient of eight
-       levels a corner) took 30.8 min, its faults check 810 s, as signoff ran the model's fault
-       two corners at a time
+       CPU-minutes against 180; 117 passed, 0 failed; SIGNOFF PASS for both configurations. After
+       the review's mends (the comparator's two-phase noise run added), clean-clone CI of commit
+       1a4c700: 24.1 min, 10,053 s user + 163 s system = 170.2 CPU-minutes; 120 passed, 0 failed;
+       SIGNOFF PASS for both. A signoff run of the tree before the model's transistor run was split
+       (one transient of eight levels a corner) took 30.8 min, its faults check 810 s, as signoff
+       ran the model's fault two corners at a time
    * - DR12
      - one-cycle trim comparisons can't keep DR1 (CLKC must fall after the register edge)
      - high
@@ -392,16 +395,17 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - the window's two phases measured (model_tint.sp: the pair charging X, then the outputs);
        held states in each; the noise charge over the signal charge (doc/notes.md, model bench)
      - comparator waveform at ff_hot (model_tint's transient): tail on 2 ns after CLKC, X phase
-       0.24 ns, output phase 0.19 ns; estimate 0.15 / 0.10 / 0.19 mV (scratch runs on the CI run's
-       netlists); the model bench's figures in the README
-     - met for enob (see the README for the stretch row)
+       0.24 ns, output phase 0.19 ns; estimate 0.147 / 0.103 / 0.189 mV at tt / ss_cold / ff_hot,
+       ENOB 9.79 / 9.81 / 9.72 (CI of 1a4c700)
+     - met (enob, and the stretch row at 9.3)
    * - R5.3
      - the planted model fault must move a figure that the transistors can't hide: the transistor run
        converts with the same faulty bridge, so model_agree does not see it
      - medium
      - the fault fails enob, the model's own figure
-     - bridge_unit (CB drawn as one unit): enob 8.70 / 8.83 / 8.55 at tt / ss_cold / ff_hot against
-       9.52 / 9.80 / 9.26 without it (signoff's faults check); model_agree stays at 1 LSB
+     - bridge_unit (CB drawn as one unit): enob 8.76 / 8.83 / 8.67 at tt / ss_cold / ff_hot against
+       9.79 / 9.81 / 9.72 without it (signoff's faults check, CI of 1a4c700); the transistor run
+       converts with the same bridge, so model_agree can't see it
      - met
    * - R5.4
      - the controller's bench could pass a trim that lands one code off after split votes

@@ -58,7 +58,7 @@ CLK edges of a frame are numbered 0..31 from the frame's start; "k.5" is the fal
 
 *The wake bench at ss_cold: WAKE rises at 0.15 us, the first VALID comes 5.06 us later with its
 code right; WAKE drops in the middle of a frame, the converter sleeps for 2 us and wakes again.
-Run: the clean-clone CI of commit 9edc4a2 (2026-12-25), build/signoff/gyrosar/spec/wake/ss_cold.*
+Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/wake/ss_cold.*
 
 ## Specification
 
@@ -68,8 +68,8 @@ the bias and the buffer as drawn and extracted (capacitance only) and the other 
 with estimated wire loads; "extracted" is the drawn core; "schematic" a cell alone on its schematic;
 "model" the real-number model with its parameters from block runs at the same corner.
 
-All from the clean-clone CI run of commit 9edc4a2 (`signoff run signoff/gyrosar.toml` and
-`signoff run signoff/core.toml`, 2026-12-25); both gave SIGNOFF PASS.
+All from the clean-clone CI run of commit 1a4c700 (`signoff run signoff/gyrosar.toml` and
+`signoff run signoff/core.toml`, 2026-12-26); both gave SIGNOFF PASS.
 
 | figure | limit | value | corner | source |
 |---|---|---|---|---|
@@ -84,11 +84,12 @@ All from the clean-clone CI run of commit 9edc4a2 (`signoff run signoff/gyrosar.
 | analog supply power at 500 kS/s | <= 400 uW | 202 uW | tt, 1.8 V | whole |
 | power-down current | <= 1.0 uA | 0.44 uA | ff_hot at 85 C, 1.9 V | whole |
 | VREFBUF error 125 ns after the worst steps | <= 0.25 LSB | 0.026 LSB | ss_cold | extracted core, the rest schematic |
-| ENOB, -1 dBFS at 61.157 kHz | >= 8.8 bit | 9.26 bit (9.52 tt, 9.80 ss_cold) | ff_hot | model |
-| ENOB stretch | 9.3 bit | 9.26 bit: missed | ff_hot | model |
-| SNDR, SFDR | - | 57.5 dB, 81.3 dB | ff_hot | model |
-| model codes against transistor codes, eight levels | <= 1 LSB | 1 LSB | every corner | model, whole |
-| INL, DNL over codes 1-1022 | - | 0.38 LSB, 0.50 LSB (histogram, 16 conversions a code) | ff_hot | model |
+| ENOB, -1 dBFS at 61.157 kHz | >= 8.8 bit | 9.72 bit (9.79 tt, 9.81 ss_cold) | ff_hot | model |
+| ENOB stretch | 9.3 bit | 9.72 bit | ff_hot | model |
+| SNDR, SFDR | - | 60.3 dB, 81.5 dB | ff_hot | model |
+| model codes against transistor codes, eight levels | <= 1 LSB | 0 LSB | every corner | model, whole |
+| INL, DNL over codes 1-1022 | - | 0.31 LSB, 0.38 LSB (histogram, 16 conversions a code) | ff_hot | model |
+| comparator noise, input-referred (estimate) | - | 0.19 mV rms (0.15 tt, 0.10 ss_cold) | ff_hot | schematic, .noise |
 | controller's self-checking bench | 0 failures | 0 | - | RTL with the model |
 | output bits unknown after reset | 0 | 0 | - | RTL |
 | controller after the stock flow: routing, DRC and antenna violations | 0 | 0 | slow and fast Liberty | routed |
@@ -108,24 +109,24 @@ doc/plots.py makes them (`make plots`) from the runs named under each.
 ![loop gain](loopgain.png)
 
 *Loop gain of the reference buffer (bias and ota2 as drawn and extracted) at tt with Rz nominal,
-at 1 and 5 pF. Run: the clean-clone CI of commit 9edc4a2 (2026-12-25), build/signoff/gyrosar/spec/bufloop.*
+at 1 and 5 pF. Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/bufloop.*
 
 ![phase margin](pm.png)
 
 *Phase margin over the load (1 to 5 pF) and Rz (x0.8, x1.0, x1.2) at each corner; the limit is 50
-deg. Run: the clean-clone CI of commit 9edc4a2 (2026-12-25), build/signoff/gyrosar/spec/bufloop.*
+deg. Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/bufloop.*
 
 ### Dynamic performance (model)
 
 ![spectrum](spectrum.png)
 
 *The model's spectrum at its worst corner: 4096 codes of a -1 dBFS tone at 61.157 kHz, no window.
-Run: the clean-clone CI of commit 9edc4a2 (2026-12-25), build/signoff/gyrosar/spec/model/ff_hot.*
+Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/model/ff_hot.*
 
 ![INL and DNL](linearity.png)
 
 *INL and DNL of the model over codes 1 to 1022 at each corner, from a ramp with 16 conversions a
-code (the histogram's own scatter is about 1/4 LSB in DNL). Run: `make model-linearity` on the parameters of the clean-clone CI of commit 9edc4a2 (2026-12-25), build/signoff/gyrosar/spec/model/*.*
+code (the histogram's own scatter is about 1/4 LSB in DNL). Run: `make model-linearity` on the parameters of the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/model/*.*
 
 ### Layout of the reference core
 
@@ -147,12 +148,15 @@ converter in it. It holds:
   charge that the code edge before it draws, scaled from the refsettle run's MSB step;
 - the comparator: its threshold at trim code 16, its trim step and HS's shift from three
   bisections at the corner, and its input-referred noise, an estimate from .noise of the comparator
-  held at four levels of its integration (ngspice has no periodic noise analysis and its devices
-  are silent in transient). Each run is seeded and repeats exactly.
+  held at levels of the two phases of its integration (the pair charging its drains, then the
+  outputs), each weighted by the time that a transient decision spends in it (ngspice has no
+  periodic noise analysis and its devices are silent in transient). Each run is seeded and repeats
+  exactly.
 
 It leaves out the comparator's kickback, the switches' charge injection and L's dip at each track
-start. Its codes agree with the transistors' within 1 LSB at the eight DC levels at each
-corner (model_agree).
+start. Its codes equal the transistors' at the eight DC levels at each corner (model_agree, limit
+1 LSB); at the first code after a wake at code 1021 at ff_hot it reads 1021 where the transistors
+read 1019.
 
 ## Using it
 
@@ -165,9 +169,9 @@ corner (model_agree).
 
 ## What this release leaves open
 
-Listed in signoff/pending, each with its figure: the stretch ENOB at ff_hot (9.26 against 9.3); the
-model's missing kickback (at ff_hot the first code at 1021 reads 1019 on transistors, 1021 in the
-model); the first code at ff_hot 2 LSB off at code 1021, where 1 LSB is aimed at; node L's dip below
-VSSA for about a nanosecond at each track start; the trim's residual of 1.30 mV at ff_hot against a
-1.0 mV budget; and review checks not yet run (the wake with mismatch, a WAIT cut short that shows a
-later wake, the VREFBUF node's capacitance range, the release of L before the plates move).
+Listed in signoff/pending, each with its figure: the model's missing kickback (at ff_hot the
+first code at 1021 reads 1019 on transistors, 1021 in the model); the first code at ff_hot 2 LSB
+off at code 1021, where 1 LSB is aimed at; node L's dip below VSSA for about a nanosecond at each
+track start; the trim's residual of 1.30 mV at ff_hot against a 1.0 mV budget; and review checks
+not yet run (the wake with mismatch, a WAIT cut short that shows a later wake, the VREFBUF node's
+capacitance range, the release of L before the plates move).

@@ -248,7 +248,8 @@ named.
    the model bench takes its eight codes from two transients a corner (levels 1-4 and 5-8, each after
    its own wake) side by side, with steps up to 2 ns between edges (175-204 s each, the same
    transistor codes as before at the three corners). Clean-clone CI of commit 9edc4a2: 22.7 minutes,
-   160.4 CPU-minutes (the faults check 310 s).
+   160.4 CPU-minutes (the faults check 310 s); of 1a4c700, with the comparator's two-phase noise
+   runs: 24.1 minutes, 170.2 CPU-minutes (the faults check 334 s).
 
 ## Model bench
 
@@ -269,8 +270,9 @@ named.
    benches/model_tint.sp measures both phases; model_noise.sp holds X at four levels of its rise
    (the outputs on VSSA) and then the outputs at four levels (X free); the estimate is the noise
    charge of the held states' currents, their PSD averaged over the window, over the signal charge
-   sum(g dt) (tests: two phases in both orders). Scratch runs on the CI run's netlists: 0.15 /
-   0.10 / 0.19 mV at tt / ss_cold / ff_hot, windows 0.45 / 0.61 / 0.43 ns. Still an estimate.
+   sum(g dt) (tests: two phases in both orders): 0.147 / 0.103 / 0.189 mV at tt / ss_cold /
+   ff_hot, windows 0.45 / 0.61 / 0.43 ns, ENOB 9.79 / 9.81 / 9.72 (clean-clone CI of 1a4c700).
+   Still an estimate.
 3. **A measure written `when v(clkct) = {vdd / 2}` failed in .control**: braces are not evaluated
    there. Fix: `.csparam vhalf = {vdd / 2}` and `when v(clkct) = vhalf`.
 4. **NumPy 2 has no trapz**; the script integrates by the trapezoid rule itself.
@@ -282,7 +284,8 @@ named.
    said 5.2705 us, the time the model's record logs a code, one cycle after the edge). The reader's
    one-cycle tolerance hid it. Fix: the first VALID's clock edge (5.2080 us, 81 cycles after WAKE)
    as the constant, and each VALID must come within 10 ns after its edge; the steps now come 74 ns
-   before the sampling instant.
+   before the sampling instant. The transistor codes at ss_cold level 2 went from 193 to 194, the
+   level's own code (CI of 1a4c700): the run had sampled an input still settling.
 
 ## Flow
 
