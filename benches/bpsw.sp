@@ -70,7 +70,7 @@ x24 vdda 0 vinp vrefp bpx24 0 tn tp en enb bpsw
 cx24 bpx24 0 100f
 x1 vdda 0 vinp vrefp bp d tn tp en enb bpsw
 * the 16 Cu plate: bottom (c1, met3) on BP, top (c0, capm) on VCM
-xcp vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=16 m=16
+xcp vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 mult=16 m=16
 
 * gear: trapezoidal integration rings on the supply current and spoils the idle mean
 .option reltol=1e-4 method=gear

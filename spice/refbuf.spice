@@ -8,7 +8,8 @@ xota VDDA VSSA VREFIN VREFBUF VREFBUF ib PD RZT1 RZT0 ota2
 * cap corners), top plate (capm) on VREFBUF, bottom plate (met3) on VSSA. It bounds the CDAC's charge
 * kick (DR7); with the CDAC and its switches (about 0.7 pF on VREFBUF) the node holds 3.3 to 4.0 pF
 * over the cap corners, inside the 1 to 5 pF range that the phase-margin row (buf_pm) covers.
-xcdec VREFBUF VSSA sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
+* mult=2 so that the two units draw their mismatch as two, not one (the kit's model knows no MF)
+xcdec VREFBUF VSSA sky130_fd_pr__cap_mim_m3_1 W=27 L=27 mult=2 m=2
 * estimated wire loads (replaced by extraction once drawn): IB between the cells, VREFBUF to the CDAC
 cw1 ib VSSA 5f
 cw2 VREFBUF VSSA 20f

@@ -15,7 +15,7 @@ c0 (MIM top, capm) on the top plates TOP and L; c1 (met3) on the bottom plates, 
 Sampling (DR9): only the MSB side and the dummy BS (32 Cu) sample VIN; the LSB side and BD sit on
 VSSA while L is tied to VSSA (an NMOS on TN in dac2), so L holds the same charge at every sample
 and then moves only with its plates, from about 0 to 1.35 V at any input (cdac bench, every corner).} -400 -480 0 0 0.3 0.3 {}
-T {MSB side, between TOP and B9..B5: 16 / 8 / 4 / 2 / 1 Cu (MF of one unit device),
+T {MSB side, between TOP and B9..B5: 16 / 8 / 4 / 2 / 1 Cu (each unit its own instance, drawing its own mismatch),
 and the sampling dummy BS, 1 Cu: it samples VIN with the MSB side and goes to VSSA after.} -20 -120 0 0 0.2 0.2 {}
 T {LSB side, on the inner node L: B4..B0 16 / 8 / 4 / 2 / 1 Cu and the dummy BD 1 Cu, 32 Cu in all.
 L is a port: its switches sit in dac2 beside the top plate's.} 980 -120 0 0 0.2 0.2 {}
@@ -50,16 +50,16 @@ C {iopin.sym} -400 360 0 0 {name=p10 lab=B1}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=B0}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=BD}
 C {iopin.sym} -400 480 0 0 {name=p14 lab=BS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C9 model=cap_mim_m3_1 W=4 L=4 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C9[15:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=B9}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=C8 model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=C8[7:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 -30 0 1 {name=l3 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 150 30 0 1 {name=l4 sig_type=std_logic lab=B8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C7 model=cap_mim_m3_1 W=4 L=4 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C7[3:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 300 30 0 1 {name=l6 sig_type=std_logic lab=B7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C6 model=cap_mim_m3_1 W=4 L=4 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C6[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 -30 0 1 {name=l7 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 450 30 0 1 {name=l8 sig_type=std_logic lab=B6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
@@ -71,16 +71,16 @@ C {lab_pin.sym} 680 30 0 1 {name=l54 sig_type=std_logic lab=BS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CB model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l11 sig_type=std_logic lab=L}
 C {lab_pin.sym} 800 30 0 1 {name=l12 sig_type=std_logic lab=TOP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C4 model=cap_mim_m3_1 W=4 L=4 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C4[15:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l13 sig_type=std_logic lab=L}
 C {lab_pin.sym} 1000 30 0 1 {name=l14 sig_type=std_logic lab=B4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 0 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 0 0 0 {name=C3[7:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -30 0 1 {name=l15 sig_type=std_logic lab=L}
 C {lab_pin.sym} 1150 30 0 1 {name=l16 sig_type=std_logic lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2[3:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=L}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -30 0 1 {name=l19 sig_type=std_logic lab=L}
 C {lab_pin.sym} 1450 30 0 1 {name=l20 sig_type=std_logic lab=B1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
