@@ -13,7 +13,8 @@ rref vrefs vrefin 1k
 * bias and ota2 as in refbuf: OUT on INN, the vcm divider as its DC load
 xbias vdda 0 pd ib bias
 xdut vdda 0 vrefin out out ib pd rzt1 rzt0 ota2
-xvcm out 0 pd vcm vcm
+* ST low: the wake boost stays off
+xvcm vdda out 0 pd 0 0 0 vcm vcm
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 save v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xa.vrefbuf) v(vrefin)
-tran 0.5n 5.5u
+tran 0.5n 4.5u 0 2n
 let tc = tcode
 echo "$&tc" > target.txt
 set wr_singlescale
@@ -14,4 +14,6 @@ set wr_vecnames
 wrdata codes.dat v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 wrdata nodes.dat v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xa.vrefbuf) v(vrefin)
+* this run's CPU time, for CI's list
+shell python3 $ROOT/benches/runcpu.py
 .endc

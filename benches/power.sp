@@ -7,11 +7,13 @@
 
 .control
 save v(valid) i(vdda)
-tran 0.5n 7.4u
+tran 0.5n 6.4u 0 2n
 meas tran tv1 when v(valid)=0.9 rise=1
 meas tran tv2 when v(valid)=0.9 rise=2
 meas tran iavg avg i(vdda) from=tv1 to=tv2
 let p = -iavg * vsup * 1e6
 echo "avdd_uw = $&p"
+* this run's CPU time, for CI's list
+shell python3 $ROOT/benches/runcpu.py
 .endc
 .end

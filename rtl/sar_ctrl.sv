@@ -1,7 +1,7 @@
 // sar_ctrl: successive-approximation controller
 
 module sar_ctrl #(
-    parameter int WAIT = 24              // cycles from PD low to the trim; set from the ss_cold wake run
+    parameter int WAIT = 8               // cycles from PD low to the trim, VCM boosted meanwhile; set from the ss_cold wake run
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -4,7 +4,7 @@
 
 * reference buffer and VCM
 xref VDDA VSSA pd VREFIN vrefbuf RZT1 RZT0 refbuf
-xvcm vrefbuf VSSA pd vcm vcm
+xvcm VDDA vrefbuf VSSA pd st samp hs vcm vcm
 * VREFBUF wire to the 24 plate switches and the VCM divider (estimate)
 cw_vref vrefbuf VSSA 60f
 

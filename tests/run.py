@@ -90,31 +90,47 @@ def build(tally):
     return p.returncode == 0
 
 
+def run_cpu(path):
+    """CPU seconds that benches/runcpu.py wrote for one ngspice run ("run_cpu_s = N"), or None with
+    the reason when the file is missing or holds anything else."""
+    try:
+        with open(path) as f:
+            text = f.read().strip()
+    except OSError:
+        return None, "no CPU record"
+    parts = text.split()
+    if len(parts) == 3 and parts[:2] == ["run_cpu_s", "="]:
+        try:
+            seconds = float(parts[2])
+        except ValueError:
+            seconds = None
+        if seconds is not None and seconds >= 0:
+            return seconds, ""
+    return None, f"CPU record unreadable: {text[:60]!r}"
+
+
 def run_times(name):
-    """Each whole-circuit run's wall time, from the files signoff leaves in its folder: from the
-    deck written (run.sp) to the simulator's log last written (run.log). ngspice's own rusage
-    report does not reach run.log in the runs with d_cosim, so the files' times stand in."""
+    """Each whole-circuit run's CPU time (its own, from run_cpu.txt, which the deck's last line
+    writes) and wall time (deck written to log closed) from the files signoff leaves in its folder;
+    then the agree bench's transistor runs, which write <deck>_cpu.txt beside their decks."""
+    spec = os.path.join(ROOT, "build", "signoff", name, "spec")
     out = []
-    for log in sorted(glob.glob(os.path.join(ROOT, "build", "signoff", name, "spec", "*", "*", "run.log"))):
+    for log in sorted(glob.glob(os.path.join(spec, "*", "*", "run.log"))):
         bench = log.split(os.sep)[-3]
         if bench.split(".")[0] not in WHOLE_CIRCUIT:
             continue
-        deck = os.path.join(os.path.dirname(log), "run.sp")
+        folder = os.path.dirname(log)
         try:
-            seconds = os.path.getmtime(log) - os.path.getmtime(deck)
+            wall = os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, "run.sp"))
         except OSError:
-            seconds = None
-        out.append((os.path.relpath(os.path.dirname(log), os.path.join(ROOT, "build", "signoff", name, "spec")),
-                    seconds))
-    # the model bench's two transistor runs a corner
-    for deck in sorted(glob.glob(os.path.join(ROOT, "build", "signoff", name, "spec", "model", "*",
-                                              "model_tran_*.sp"))):
-        log = deck[:-3] + ".log"
+            wall = None
+        out.append((os.path.relpath(folder, spec), wall) + run_cpu(os.path.join(folder, "run_cpu.txt")))
+    for deck in sorted(glob.glob(os.path.join(spec, "agree", "*", "model_tran_*.sp"))):
         try:
-            seconds = os.path.getmtime(log) - os.path.getmtime(deck)
+            wall = os.path.getmtime(deck[:-3] + ".log") - os.path.getmtime(deck)
         except OSError:
-            seconds = None
-        out.append((os.path.relpath(deck, os.path.join(ROOT, "build", "signoff", name, "spec")), seconds))
+            wall = None
+        out.append((os.path.relpath(deck, spec), wall) + run_cpu(deck[:-3] + "_cpu.txt"))
     return out
 
 
@@ -135,9 +151,13 @@ def signoff(tally):
         tally.item(f"signoff run {rel}", ok, f"{last or 'no verdict'} ({time.time() - t0:.0f} s)")
         times = run_times(name)
         if times:
-            print(f"Whole-circuit runs of {rel} (wall time, deck written to log closed, runs side by side):")
-            for run, seconds in times:
-                print(f"  {run:40s} {'%.0f s' % seconds if seconds is not None else 'no run.sp or run.log'}")
+            print(f"Whole-circuit runs of {rel}: own CPU time, then wall time (runs side by side):")
+            for run, wall, cpu, why in times:
+                cpu_s = f"{cpu:.0f} CPU-s" if cpu is not None else why
+                wall_s = f"{wall:.0f} s" if wall is not None else "no run.sp or run.log"
+                print(f"  {run:44s} {cpu_s:>12s}  {wall_s}")
+            known = [cpu for _, _, cpu, _ in times if cpu is not None]
+            print(f"  {len(times)} runs, {sum(known) / 60:.1f} CPU-minutes in the {len(known)} with a CPU record")
         print(f"CPU time of CI so far (user + system, every process waited for): {cpu_minutes():.1f} min",
               flush=True)
 

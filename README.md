@@ -126,7 +126,7 @@ Each leaf cell is one xschem schematic (xschem/NAME.sch); the levels above are h
 | bias | xschem/bias.sch, layout/bias.tcl | VDDA VSSA PD IB | beta multiplier with start-up; sinks IB (20 uA at tt) from ota2's NMOS diode; PD high: off |
 | ota2 | xschem/ota2.sch, layout/ota2.tcl | VDDA VSSA INP INN OUT IB PD RZT1 RZT0 | two-stage Miller op-amp, Rz well above 1/gm6; RZT1/0 trim Rz: 00 x1.0, 01 x0.8, 10 x1.2, 11 x0.93; PD high: off, OUT pulled low |
 | refbuf | spice/refbuf.spice | VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0 | bias + ota2 at unity gain + the VREFBUF decap (2 x 27 x 27 um MIM, 2.95 pF) |
-| vcm | xschem/vcm.sch | VREF VSSA PD VCM | VREFBUF / 2 by 2 x 120 k; decap split 0.55 pF to VREF and 0.45 pF to VSSA, so that VCM follows VREFBUF at once |
+| vcm | xschem/vcm.sch | VDDA VREF VSSA PD ST SAMP HS VCM | VREFBUF / 2 by 2 x 120 k; decap split 0.55 pF to VREF and 0.45 pF to VSSA, so that VCM follows VREFBUF at once; a boost divider of 2 x 16 k, on only while PD is low, ST high, SAMP low and HS low (the controller's wait, and nowhere else), decoded in the cell from the controller's own outputs |
 | cdac | xschem/cdac.sch | TOP L B9..B0 BD BS | one half: MSB side B9..B5 (16..1 Cu) and the sampling dummy BS (1 Cu) on TOP; LSB side B4..B0 (16..1 Cu) and BD (1 Cu) on L; bridge CB (32 Cu + the load on L) / 31 from L to TOP |
 | bpph | xschem/bpph.sch | VDDA VSSA SAMP TN TP EN ENB | the break-before-make phases of all 24 bottom-plate switches |
 | bpsw | xschem/bpsw.sch | VDDA VSSA VIN VREF BP D TN TP EN ENB | one bottom plate: lvt TG to VIN while TN is high; after it, VREF (D = 1) or VSSA (D = 0) while EN is high |
@@ -179,9 +179,9 @@ numbered 0..31; "k.5" is the falling edge after edge k.
 | end of track | 2 | SAMP falls: TN opens the gates and lets L go, then EN lets the plates follow DP |
 | bit b (9..0) | f = 2 + 3 (9 - b), f + 1, f + 2 | f: the trial code on DP; f + 2: CLKC rises (125 ns for the DAC and VREFBUF); f + 3: the decision registered; f + 3.5: CLKC falls, after the register edge, never on it |
 | new code | 32 (= 0 of the next frame) | bit 0 registered; DOUT and a one-cycle VALID; tracking again, or PD high if WAKE is low |
-| wake | from the WAKE rise | two flops, then PD falls; WAIT = 24 cycles for bias, VREFBUF and VCM, with ST high |
+| wake | from the WAKE rise | two flops, then PD falls; WAIT = 8 cycles for bias, VREFBUF and VCM, with ST high; the vcm cell's boost divider is on through WAIT alone (PD low, ST high, SAMP low, HS low) and off from the edge where HS rises |
 | trim | 22 cycles | SAMP low, ST high (both comparator inputs on VCM; L floats), HS high: a 5-bit search of two cycles a comparison, then three votes at the code found and three at one above |
-| first VALID | 3 + WAIT + 22 + 32 = 81 cycles after WAKE | 5.06 us |
+| first VALID | 3 + WAIT + 22 + 32 = 65 cycles after WAKE | 4.06 us |
 
 CLKC and ST are each the OR of a rising-edge flop and its copy on the falling edge, so each rises on
 a rising edge and falls on a falling edge with no glitch. Asleep and through WAIT, ST stays high: the
