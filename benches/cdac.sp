@@ -7,7 +7,8 @@ vdd vdda 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 100
 vpd pd 0 0
-xvcm vref 0 pd vcm vcm
+* ST low: the wake boost stays off
+xvcm vdda vref 0 pd 0 0 0 vcm vcm
 
 vinps vinps 0 pwl(0 0.6 30n 0.6 31n 0.9 250n 0.9 251n 0)
 rinp vinps vinp 500

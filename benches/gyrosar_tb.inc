@@ -1,11 +1,11 @@
 * gyrosar_tb.inc: bench around the converter
 
-* Device bypass: a device whose terminal voltages moved less than the Newton tolerances keeps its
-* last evaluation. With steps up to 2 ns (the decks' tran) it gives the same code and node figures
-* for 54 % of the CPU: dc at tt, level 5, side by side, 72.6 CPU-s (steps to 0.5 ns, no bypass),
-* 55.1 (2 ns), 39.5 (2 ns and bypass), code 592 each, l_min_v -0.155 / -0.156 / -0.155 V,
-* vref_err_mv -1.081 / -1.064 / -1.095 (ngspice on one signoff run's deck, 2026-12-26).
-.option bypass=1
+* The decks step at most 2 ns (tran ... 0 2n), where 0.5 ns was the step before: the same codes
+* for two thirds of the CPU (first at ff_hot, code 2: 3 either way, 107.9 and 71.0 CPU-s; code
+* 1021 with 2 ns steps: 1019, as with 0.5 ns before; dc at tt, level 5: 592 either way, 72.6 and
+* 55.1 CPU-s; signoff sim and ngspice on its deck, 2026-12-26). Device
+* bypass (.option bypass=1) is left off: it cut the CPU by another 28 % at tt but moved the first
+* code at ff_hot, code 2, from 3 to 4 (the same runs).
 
 * supply and reference
 vdda vdda 0 {vdd}

@@ -70,7 +70,10 @@ bstep 0 dif i = 1m * v(win) * ((v(ndec) < @NSTEP@ - 0.5 ? @S0@ * pow(2, -v(ndec)
 cdif dif 0 1n
 rdif dif 0 1e12
 
-.option method=gear reltol=1e-4 abstol=1e-13
+* bypass: a device that moved less than the tolerances keeps its last evaluation; thresholds within
+* the bisection's 0.029 mV bracket of the run without it, same trim codes, 36 % less CPU (trim at
+* ff_hot, samples 1 and 2: raw 2.7538 / -4.5683 mV without, 2.7524 / -4.5946 with; 2026-12-26)
+.option method=gear reltol=1e-4 abstol=1e-13 bypass=1
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-# Reference core layout: bias and ota2
+# Drawn cells: bias, ota2 (the reference core) and cdac
 
 crashbackups stop
 drc off
@@ -303,7 +303,7 @@ proc resring {} {
 
 # ---- the cells ----
 # Magic exits 0 after a script error, so an error here ends it with exit 1 (and no GDS of that cell)
-foreach cell {ota2 bias} {
+foreach cell {ota2 bias cdac} {
     array unset spine
     array unset sy
     set rowright 0

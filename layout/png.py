@@ -1,4 +1,4 @@
-"""Layout pictures of the reference core."""
+"""Layout pictures of the drawn cells."""
 import os
 import sys
 

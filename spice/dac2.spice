@@ -6,7 +6,7 @@
 xph VDDA VSSA SAMP tn tp en enb bpph
 
 * P half: MSB side and BS sample VINP; LSB side and BD sample VSSA
-xcdp TOPP LP bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bps cdac
+xcdp TOPP LP bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bps VSSA cdac
 xsp9 VDDA VSSA VINP VREF bp9 DP9 tn tp en enb bpsw
 xsp8 VDDA VSSA VINP VREF bp8 DP8 tn tp en enb bpsw
 xsp7 VDDA VSSA VINP VREF bp7 DP7 tn tp en enb bpsw
@@ -22,7 +22,7 @@ xspd VDDA VSSA VSSA VREF bpd DPD tn tp en enb bpsw
 
 * N half: the same, but BD on VREF after the track, so that the code boundaries fall at
 * VINP - VINN = -1.2 V + code x 2.34 mV
-xcdn TOPN LN bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd bns cdac
+xcdn TOPN LN bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd bns VSSA cdac
 xsn9 VDDA VSSA VINN VREF bn9 DN9 tn tp en enb bpsw
 xsn8 VDDA VSSA VINN VREF bn8 DN8 tn tp en enb bpsw
 xsn7 VDDA VSSA VINN VREF bn7 DN7 tn tp en enb bpsw

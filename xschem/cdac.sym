@@ -53,5 +53,8 @@ T {BD} -55 85 0 0 0.15 0.15 {}
 L 4 -80 110 -60 110 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=BS dir=inout}
 T {BS} -55 105 0 0 0.15 0.15 {}
+L 4 60 110 80 110 {}
+B 5 77.5 107.5 82.5 112.5 {name=VSSA dir=inout}
+T {VSSA} 55 105 0 1 0.15 0.15 {}
 T {@symname} 0 120 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -150 0 0 0.2 0.2 {hcenter=true}
