@@ -6,8 +6,8 @@
 
 .control
 save v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-* to just past the second wake's first VALID (12.26 to 12.32 us)
-tran 0.5n 12.4u 0 2n
+* to just past the second wake's first VALID (12.39 to 12.45 us)
+tran 0.5n 12.55u 0 2n
 let tc = tcode
 echo "$&tc" > target.txt
 set wr_singlescale

@@ -192,7 +192,10 @@ module logic_tb;
                 ref_tick;
                 if (!seen) begin
                     e_pd = 1'b1;
+                    e_hs = 1'b0;
                     r_awake = 1'b0;
+                end else if (r_n == wait_n - 2) begin
+                    e_hs = 1'b1;
                 end
             end
             if (r_awake) begin
@@ -244,7 +247,8 @@ module logic_tb;
             fail("edge_aligned", "an output moved between clock edges");
 
     // ---------------------------------------------------------------- timing from the counts
-    // HS rises WAIT edges after PD's fall; the first VALID WAIT + NTRIM + NFRAME edges after it,
+    // HS rises WAIT - 1 edges after PD's fall (a cycle before the first trial); the first VALID
+    // WAIT + NTRIM + NFRAME edges after PD's fall,
     // each next VALID NFRAME edges after the last
     int ncyc = 0, c_pd = -1, c_valid = -1;
     always @(posedge clk) ncyc = ncyc + 1;
@@ -257,7 +261,7 @@ module logic_tb;
         c_valid = -1;
     end
     always @(posedge hs)
-        if (c_pd < 0 || ncyc - c_pd != wait_n)
+        if (c_pd < 0 || ncyc - c_pd != wait_n - 1)
             fail("wait_count", $sformatf("HS rose %0d edges after PD fell, WAIT is %0d",
                                          ncyc - c_pd, wait_n));
     always @(posedge valid) begin
@@ -355,6 +359,7 @@ module logic_tb;
         if (!ok && what != "") fail({"timeout_", what}, $sformatf("no VALID in %0d cycles", max));
     endtask
 
+    // to the edge of the trim's first trial: HS rises one edge before it
     task wait_hs(input int max, output bit ok);
         ok = 1'b0;
         for (int n = 0; n < max && !ok; n++) begin
@@ -363,6 +368,10 @@ module logic_tb;
             if (hs === 1'b1) ok = 1'b1;
         end
         if (!ok) fail("timeout_hs", $sformatf("HS did not rise in %0d cycles", max));
+        else begin
+            @(posedge clk);
+            #1;
+        end
     endtask
 
     // WAKE low until PD is high, then a few cycles asleep; a reset if it does not sleep
@@ -454,7 +463,7 @@ module logic_tb;
         wake = 1'b1;
         wait_hs(wait_n + 10, ok);
         if (ok) begin
-            // comparison i: trial at edge 2i, CLKC up at 2i + 1 after HS rose
+            // comparison i: trial at edge 2i, CLKC up at 2i + 1 from the first trial
             #14;
             for (int i = 0; i < 11; i++) begin
                 u_ana.thr16 = thr_v[i];

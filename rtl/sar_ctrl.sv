@@ -1,7 +1,8 @@
 // sar_ctrl: successive-approximation controller
 
 module sar_ctrl #(
-    parameter int WAIT = 8               // cycles from PD low to the trim, VCM boosted meanwhile; set from the ss_cold wake run
+    parameter int WAIT = 10              // cycles from PD low to the first trim trial (at least 2); VCM boosted
+                                         // for WAIT - 1 of them; set from VREFBUF's and VCM's settling at ss_cold
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -101,6 +102,7 @@ module sar_ctrl #(
                     if (!w2) begin
                         state <= SLEEP;
                         pd    <= 1'b1;
+                        hs    <= 1'b0;
                     end else if (wcnt == WAITW'(WAIT - 1)) begin
                         // first trial of the search: MSB of the trim code, half step on
                         state <= TRIM;
@@ -113,6 +115,9 @@ module sar_ctrl #(
                         votes <= '0;
                         down  <= 1'b0;
                     end else begin
+                        // HS a cycle before the first trial: the vcm cell's boost, decoded from
+                        // HS low, lets go of VREFBUF two cycles before the first CLKC
+                        if (wcnt == WAITW'(WAIT - 2)) hs <= 1'b1;
                         wcnt <= wcnt + 1'b1;
                     end
                 end

@@ -1,6 +1,6 @@
 // sar_ctrl_ng: sar_ctrl as d_cosim sees it
 `timescale 1ns / 1ps
-module sar_ctrl_ng #(parameter int WAIT = 8) (
+module sar_ctrl_ng #(parameter int WAIT = 10) (
     // node lists follow the vectors from their most significant bit
     input  logic [3:0]  ins,             // {clk, rst_n, wake, comp}
     // dn left out: ngspice 45's d_cosim stalls on an output vector over 32 bits

@@ -9,15 +9,18 @@ T {Common-mode reference VCM = VREF/2 for the CDAC top plates.
 Divider of two equal res_high_po strings, gated by one lvt PMOS so that PD cuts the only branch.
 I = 1.2 V / 240 k = 5 uA (budget 5 uA): the most current the budget allows, for the fastest wake. Passive: no loop, nothing to start.} -40 -300 0 0 0.3 0.3 {}
 T {M1: lvt PMOS switch; VSG = 1.2 V when PD is low (lvt |VTP| < 0.7 V at ss_cold),
-off with PD at VDDA. W/L 2/0.5: Ron ~ 2 k, 10 mV of drop at 5 uA, a common-mode shift only.
+off with PD at VDDA. W/L 2/0.5. With it, VCM sits 14-15 mV below VREFBUF/2 (first bench at ss_cold
+and ff_hot, 2026-12-26): about 29 mV across M1 at 5 uA; a common-mode shift only.
 Bulk on VREF: the switch sits at the top, so VCM falls to VSSA through R2 while asleep.} 120 -200 0 0 0.2 0.2 {}
 T {R1, R2: 120 um x 0.35 um res_high_po each (~1 k/um, about 120 k); equal strings,
 so VCM tracks VREF/2 over corners and temperature (the ratio, not the value, counts).} 120 -40 0 0 0.2 0.2 {}
-T {C1, C2: the decap split as a capacitive divider of VREF, so that VCM follows VREF/2 at once when
-VREFBUF rises at wake, and the 60 k Thevenin only trims what is left (a single 1 pF decap to VSSA
-left VCM near 0.33 x VREFBUF and 16-25 mV short of VREF/2 after 1.5 us at ss_cold). While ST is high
-(asleep, WAIT, trim) the top plates load VCM too: TOP_N has 32 Cu on VREF, TOP_P 33 Cu and both BS
-1 Cu on VSSA, plus ~0.1 pF of comparator input and wire: about 0.12 pF more to VSSA than to VREF.
+T {C1, C2: the decap split as a capacitive divider of VREF, so that VCM follows a step of VREFBUF at
+once and the 60 k Thevenin only trims what is left (a single 1 pF decap to VSSA left VCM near
+0.33 x VREFBUF and 16-25 mV short of VREF/2 after 1.5 us at ss_cold). It does not hold through the
+wake's ramp: the top plates on VCM carry more to VSSA than to VREF while the N half's PMOS plate
+switches are still off (VCM 0.22 V at VREFBUF 0.80 V, 0.3 us after PD falls at ss_cold); the boost
+below takes that back. While ST is high (asleep, WAIT, trim) the top plates load VCM too: TOP_N has
+32 Cu on VREF, TOP_P 33 Cu and both BS 1 Cu on VSSA, plus ~0.1 pF of comparator input and wire.
 C1 16.4 x 16.4 um (0.55 pF) VCM to VREF, C2 14.8 x 14.8 um (0.45 pF) VCM to VSSA, bottom plates
 (met3) on VREF and VSSA. Both MIM, so the ratio holds over the cap corners.
 Thevenin 120 k || 120 k = 60 k on ~3.2 pF: tau ~ 0.2 us at tt, ~0.25 us at ss_cold (res high).} 120 120 0 0 0.2 0.2 {}
@@ -345,13 +348,20 @@ C {lab_pin.sym} 1580 100 0 0 {name=l159 sig_type=std_logic lab=BSTB}
 C {lab_pin.sym} 1620 130 0 1 {name=l160 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1620 100 0 1 {name=l161 sig_type=std_logic lab=VSSA}
 T {Boost at the wake (DR12, DR19): M2, R3, R4, M3 form a second VREF/2 divider, 2 x 16 k (R3, R4
-16 um x 0.35 um res_high_po), on only while the controller waits after PD falls. Thevenin 8 k on ~3.2 pF:
-tau ~ 26 ns (30 ns at ss_cold), against 0.2-0.25 us for the 60 k divider, so VCM is at VREFBUF/2
-within a few mV some 0.15 us after VREFBUF is up, and WAIT shrinks to 8 cycles. It draws
-1.2 V / 32 k = 37 uA from VREFBUF for 0.5 us a wake, and nothing while converting or asleep.
-M2 lvt PMOS 6/0.35 (the lvt PMOS's shortest length) and M3 lvt NMOS 2/0.15, a few hundred ohm each, under 3 % of an arm: the
-boost's ratio differs from the main divider's by a few mV, which the 60 k divider takes back
-during the trim (22 cycles, > 5 tau); the trim compares VCM with itself, so it only sees a common mode.} 560 240 0 0 0.2 0.2 {}
+16 um x 0.35 um res_high_po), on only while the controller waits after PD falls. Thevenin 8 k on
+~3.2 pF: tau ~ 26 ns (30 ns at ss_cold), against 0.2-0.25 us for the 60 k divider. M2 sources from
+VREFBUF, so the boost conducts once VREFBUF passes about 0.7 V; at ss_cold VREFBUF is within 1 mV
+0.45 us after PD falls and VCM within 0.1 mV of the boosted level 0.5 us after it (first bench,
+2026-12-26), so WAIT is 10 cycles with the boost on for the first 9. It draws 1.2 V / 32 k = 37 uA
+from VREFBUF for 0.56 us a wake, and nothing while converting or asleep.
+Letting go of 37 uA kicks VREFBUF up 36-46 mV (VCM 17-22 mV): with the boost ending on the trim's
+first trial, the first comparison still saw 3.2 mV of it at ss_cold (-0.22 mV between the top
+plates, against -0.04 at the others). So HS rises a cycle before the first trial (sar_ctrl), and
+the boost lets go of VREFBUF two cycles before the first CLKC.
+M2 lvt PMOS 6/0.35 (the lvt PMOS's shortest length) and M3 lvt NMOS 2/0.15, a few hundred ohm
+each, under 3 % of an arm: the boosted level lies 1.2 mV (ss_cold) from the main divider's. In the
+trim, VCM is set more by the comparator's kick at each CLKC edge (it walks 24 mV at ss_cold and
+96 mV at ff_hot over the eleven decisions) than by either divider; both top plates see it alike.} 560 240 0 0 0.2 0.2 {}
 T {Decoder: BST = ST and not (PD or SAMP or HS). Only the controller's wait has PD low, ST high,
 SAMP low and HS low: asleep PD is high, in the trim HS is high, and in a frame ST is high only
 while SAMP is. NOR3 of PD, SAMP, HS (M11-M16), NAND2 with ST (M17-M20) gives BSTB for M2, an

@@ -179,9 +179,9 @@ numbered 0..31; "k.5" is the falling edge after edge k.
 | end of track | 2 | SAMP falls: TN opens the gates and lets L go, then EN lets the plates follow DP |
 | bit b (9..0) | f = 2 + 3 (9 - b), f + 1, f + 2 | f: the trial code on DP; f + 2: CLKC rises (125 ns for the DAC and VREFBUF); f + 3: the decision registered; f + 3.5: CLKC falls, after the register edge, never on it |
 | new code | 32 (= 0 of the next frame) | bit 0 registered; DOUT and a one-cycle VALID; tracking again, or PD high if WAKE is low |
-| wake | from the WAKE rise | two flops, then PD falls; WAIT = 8 cycles for bias, VREFBUF and VCM, with ST high; the vcm cell's boost divider is on through WAIT alone (PD low, ST high, SAMP low, HS low) and off from the edge where HS rises |
+| wake | from the WAKE rise | two flops, then PD falls; WAIT = 10 cycles for bias, VREFBUF and VCM, with ST high; HS rises at WAIT's last edge but one, a cycle before the trim's first trial, so the vcm cell's boost divider (on while PD is low, ST high, SAMP low and HS low) is on for 9 cycles and lets go of VREFBUF two cycles before the first CLKC |
 | trim | 22 cycles | SAMP low, ST high (both comparator inputs on VCM; L floats), HS high: a 5-bit search of two cycles a comparison, then three votes at the code found and three at one above |
-| first VALID | 3 + WAIT + 22 + 32 = 65 cycles after WAKE | 4.06 us |
+| first VALID | 3 + WAIT + 22 + 32 = 67 cycles after WAKE | 4.19 us |
 
 CLKC and ST are each the OR of a rising-edge flop and its copy on the falling edge, so each rises on
 a rising edge and falls on a falling edge with no glitch. Asleep and through WAIT, ST stays high: the
