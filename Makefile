@@ -17,10 +17,17 @@ XHOME      := $(abspath $(BUILD)/xhome)
 # the main job: netlists, the controller, the drawn core, then the eight DC levels at tt
 all: netlists rtl layout levels
 
+# eight whole-circuit runs of 4.5 us, nominal only (--samples 0: dc_mismatch's samples are CI's);
+# a run takes 1.5 to 3.5 CPU-minutes on the machines seen so far, nproc of them side by side
 levels: netlists rtl layout
-	@echo "make: converting the eight DC levels at tt, whole circuit on transistors (about 1 to 2 min a level,"
-	@echo "      $$(nproc) side by side); each code is printed when its run ends"
-	signoff sim signoff/gyrosar.toml dc --corner tt --at level=1,2,3,4,5,6,7,8
+	@n=$$(nproc); w=$$(( (8 + n - 1) / n )); t0=$$(date +%s); \
+	echo "make: converting the eight DC levels at tt, whole circuit on transistors: 8 runs, $$n at a time,"; \
+	echo "      $$w wave(s) of 1.5 to 3.5 min: about $$(( w * 3 / 2 )) to $$(( w * 7 / 2 )) min on this machine;"; \
+	echo "      each code is printed when its run ends"; \
+	( while sleep 60; do echo "make: $$(( ($$(date +%s) - t0) / 60 )) min, still converting"; done ) & tick=$$!; \
+	signoff sim signoff/gyrosar.toml dc --corner tt --at level=1,2,3,4,5,6,7,8 --samples 0 -j $$n; rc=$$?; \
+	kill $$tick; \
+	echo "make: the eight levels took $$(( $$(date +%s) - t0 )) s on this machine ($$n cores)"; exit $$rc
 
 # what CI runs: unit tests, the build, signoff run on each configuration, the pending list
 test:
@@ -57,6 +64,14 @@ model-linearity:
 # the datasheet's curves (doc/*.png) from the last signoff run and the model bench's runs
 plots:
 	python3 doc/plots.py $(BUILD)/signoff/gyrosar $(MODEL_OUT)
+
+# the CDAC's mismatch through the model (row enob_mismatch, 10 samples in CI): the mismatch bench on
+# 100 fixed-seed samples at ff_hot, then the least and the median enob of them
+MISMATCH_OUT := $(BUILD)/mismatch-100
+.PHONY: mismatch-100
+mismatch-100: netlists rtl layout
+	signoff sim signoff/gyrosar.toml mismatch --corner ff_hot --samples 100 -j 2 --out $(MISMATCH_OUT); \
+	  python3 benches/mismatch.py summary $(MISMATCH_OUT) 100
 
 # DR4 design run: VDS - VDSAT of ota2's pair, mirror, tail, M6 and M7 at unity gain, each corner;
 # on the schematic, whose device names an extracted netlist renumbers
@@ -111,23 +126,24 @@ $(BUILD)/rtl/sar_ctrl_wait4.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_ng.sv
 
 netlists: $(NETLISTS)
 
-# the reference core drawn in Magic (layout/core.tcl): build/layout/bias.gds and ota2.gds, read by
+# the drawn cells in Magic (layout/core.tcl): build/layout/bias.gds, ota2.gds and cdac.gds, read by
 # signoff/core.toml and by the [[cell]] layouts of signoff/gyrosar.toml (Magic's log beside them)
-LAYOUT     := $(BUILD)/layout/bias.gds $(BUILD)/layout/ota2.gds
+LAYOUT     := $(BUILD)/layout/bias.gds $(BUILD)/layout/ota2.gds $(BUILD)/layout/cdac.gds
 PYTHON_EXE ?= python3
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/core.tcl layout/bias.tcl layout/ota2.tcl
+$(LAYOUT) &: layout/core.tcl layout/bias.tcl layout/ota2.tcl layout/cdac.tcl
 	@mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl \
 	  </dev/null >$(BUILD)/layout/magic.log 2>&1 || { cat $(BUILD)/layout/magic.log; exit 1; }
 	@grep '^layout:' $(BUILD)/layout/magic.log
-	@test -s $(BUILD)/layout/bias.gds && test -s $(BUILD)/layout/ota2.gds
+	@test -s $(BUILD)/layout/bias.gds && test -s $(BUILD)/layout/ota2.gds && test -s $(BUILD)/layout/cdac.gds
 
-# the pictures doc/bias.png and doc/ota2.png, from the GDS (KLayout's Python module)
+# the pictures doc/bias.png, doc/ota2.png and doc/cdac.png, from the GDS (KLayout's Python module)
 layout-png: $(LAYOUT)
-	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/bias.gds doc/bias.png $(BUILD)/layout/ota2.gds doc/ota2.png
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/bias.gds doc/bias.png $(BUILD)/layout/ota2.gds doc/ota2.png \
+	  $(BUILD)/layout/cdac.gds doc/cdac.png
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(XHOME)/.xschem

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, the real-number model, and its transistor run."""
-# usage: signoff runs it from the project's root once for each corner (SIGNOFF_* set)
+"""Model and agree benches: block runs at the corner, the real-number model, its transistor run."""
+# usage: signoff runs it from the project's root once for each corner (SIGNOFF_* set):
+#   python3 benches/model.py          the model bench: block runs, the model's spectrum (enob)
+#   python3 benches/model.py agree    the agree bench: block runs, the model and the transistors
+#                                     at the eight DC levels (agree_lsb)
 import math
 import os
 import re
@@ -33,9 +36,9 @@ NSLICE = 4                   # model_noise: held levels a phase, the middles of 
 F_GAIN = 1e6                 # the held states' transconductance read here, below their poles
 R_OUT = 1e6                  # model_noise: volts per ampere of its outputs
 TCLK = 62.5e-9
-# the clock edge (20.5 ns + k x 62.5 ns) of the first VALID after the benches' wake at 150 ns: edge
-# 83, 81 cycles after WAKE (README: timing)
-T_FIRST_VALID = 5.2080e-6
+T_EDGE0 = 20.5e-9            # the benches' first rising clock edge
+T_WAKE = 150e-9              # the benches' WAKE rise
+SAR_CTRL = ROOT / "rtl" / "sar_ctrl.sv"
 VALID_TOL = 10e-9            # VALID rises within this of its clock edge
 T_FRAME = 2e-6
 STEP_AFTER_VALID = 20e-9     # the input steps in the track, 20 ns after VALID
@@ -50,12 +53,41 @@ MODEL_SEED = 1
 NGSPICE_TIMEOUT = 3600
 TRAN = []                    # the transistor runs, ended if a block run fails
 HALVES = [("a", LEVEL_CODES[:4]), ("b", LEVEL_CODES[4:])]
-PARAMS = ["c0", "c1", "c2", "c3", "c4", "c5", "c6", "c7", "c8", "c9", "cb", "cpt", "cpl", "vref",
-          "ref_err_msb", "thr16", "step", "hs_shift", "sigma_n", "temp_k", "seed"]
+# the CDAC's halves: P on VINP, N on VINN; each has its own capacitances
+SIDES = ("p", "n")
+CAPS = [f"c{k}" for k in range(BITS)] + ["cs", "cd", "cb", "cpt", "cpl"]
+PARAMS = [f"{h}_{c}" for h in SIDES for c in CAPS] + ["vref", "ref_err_msb", "thr16", "step", "hs_shift",
+                                                      "sigma_n", "temp_k", "seed"]
 
 
 class ModelError(Exception):
     """A run failed or a figure can't be read."""
+
+
+# ---- timing of the first VALID
+
+def read_wait(path=SAR_CTRL):
+    """WAIT, the cycles from PD's fall to the trim, as rtl/sar_ctrl.sv sets it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise ModelError(f"can't read {path}: {exc}") from None
+    found = re.findall(r"^\s*parameter\s+int\s+WAIT\s*=\s*([^\s,;/)]+)", text, re.M)
+    if len(found) != 1:
+        raise ModelError(f"{path}: {len(found)} lines 'parameter int WAIT = N', one expected")
+    if not re.fullmatch(r"\d+", found[0]) or int(found[0]) < 1:
+        raise ModelError(f"{path}: WAIT = {found[0]} is not a whole number of cycles")
+    return int(found[0])
+
+
+def first_valid(wait):
+    """The clock edge of the first VALID after the benches' wake: two flops and PD's fall (3
+    cycles), WAIT, the trim (22) and one frame (32) after the last edge before WAKE."""
+    edge = math.floor((T_WAKE - T_EDGE0) / TCLK) + 3 + wait + 22 + 32
+    return T_EDGE0 + edge * TCLK
+
+
+T_FIRST_VALID = first_valid(read_wait())
 
 
 def fill(template, fields):
@@ -87,50 +119,60 @@ def read_figure(text, name, where):
 
 # ---- CDAC: capacitances from AC currents
 
-def cdac_copies():
-    """Instance lines and prints of model_cdac.sp: one dac2 with its comparator per copy."""
-    lines, prints = [], []
-    copies = [f"b{k}" for k in range(BITS)] + ["top", "l"]
-    for name in copies:
-        k = int(name[1:]) if name[0] == "b" else None
-        ac_ref = " ac 1" if k is not None else ""
-        ac_top = " ac 1" if name == "top" else ""
-        ac_l = " ac 1" if name == "l" else ""
-        dp = ["hi" if k == b else "lo" for b in range(BITS - 1, -1, -1)]
-        dn = ["lo" if k == b else "hi" for b in range(BITS - 1, -1, -1)]
-        lines += [
-            f"* copy {name}",
-            f"vr_{name} r_{name} 0 dc {{vref}}{ac_ref}",
-            f"vt_{name} tp_{name} 0 dc {{vref / 2}}{ac_top}",
-            f"vl_{name} lp_{name} 0 dc 0{ac_l}",
-            f"vtn_{name} tn_{name} 0 {{vref / 2}}",
-            f"vln_{name} ln_{name} 0 0",
-            f"xd_{name} vdda 0 vin vin r_{name} vcm lo lo lo {' '.join(dp)} lo",
-            f"+ {' '.join(dn)} tp_{name} tn_{name} lp_{name} ln_{name} dac2",
-            f"xc_{name} vdda 0 tn_{name} tp_{name} lo q_{name} hi lo lo lo lo lo comp",
-            f"cq_{name} q_{name} 0 5f",
-        ]
-        for src in ("vt", "vl"):
-            var = f"c_{name}_{src[1]}"
-            prints += [f"let {var} = -imag(i({src}_{name})) / (2 * pi * {F_AC:g})",
-                       f"let {var}_re = abs(real(i({src}_{name})) / (2 * pi * {F_AC:g}))",
-                       f"echo \"{var} = $&{var}\"", f"echo \"{var}_re = $&{var}_re\""]
-    return "\n".join(lines), "\n".join(prints)
+CDAC_NODES = {"tp": "vtp", "tn": "vtn", "lp": "vlp", "ln": "vln"}
+CDAC_PARAMS = dict({f"d{k}": 0 for k in range(BITS - 1, -1, -1)}, samp=0, aref=0, ain=0, atp=0, atn=0, alp=0, aln=0)
+
+
+def cdac_steps():
+    """The readings of model_cdac.sp in order: (name, parameters apart from their defaults). The
+    last repeats the first: the draw must not change across alterparam and reset."""
+    steps = [(f"b{k}", {f"d{k}": 1, "aref": 1}) for k in range(BITS - 1, -1, -1)]
+    steps += [("z", {"aref": 1}), ("trk", {"samp": 1, "ain": 1}), ("tp", {"atp": 1}), ("tn", {"atn": 1}),
+              ("lp", {"alp": 1}), ("ln", {"aln": 1}), ("again", {"d9": 1, "aref": 1})]
+    return steps
+
+
+def cdac_control():
+    """The control lines of model_cdac.sp and the names of the figures they print."""
+    lines, names = [], []
+    for step, given in cdac_steps():
+        lines += [f"* {step}"] + [f"alterparam {k} = {v}" for k, v in dict(CDAC_PARAMS, **given).items()]
+        lines += ["reset", "ac lin 1 1meg 1meg"]
+        for node, src in CDAC_NODES.items():
+            var = f"c_{step}_{node}"
+            lines += [f"let {var} = -imag(i({src})) / (2 * pi * {F_AC:g})",
+                      f"let {var}_re = abs(real(i({src})) / (2 * pi * {F_AC:g}))",
+                      f"echo \"{var} = $&{var}\"", f"echo \"{var}_re = $&{var}_re\""]
+            names += [var, var + "_re"]
+    return "\n".join(lines), names
 
 
 def capacitances(figs):
-    """Capacitances of one half (F) from the AC readings: C_k from the one-hot copies, the bridge
-    from TOP's copy (current into L), TOP's and L's parasitics as their whole minus what the array
-    accounts for. The dummies CS and CD are one unit each, as c[5] and c[0]."""
+    """Capacitances of each half (F, keys p_NAME and n_NAME) from the AC readings, a reading being
+    the current into a holding source over j 2 pi f: positive where that source moves, less the
+    coupling into it where another moves. C_k is plate k's reading less the one with no plate on
+    VREFBUF (where the N half's BD sits); CS is the track's reading less the MSB side; the bridge
+    from TOP's reading into L; TOP's and L's parasitics are their whole less what the array accounts
+    for. The P half's BD sits on VSSA at every step, so only L's whole counts: CD is one unit (c0)."""
+    first = cdac_steps()[0][0]
+    for node in CDAC_NODES:
+        a, b = figs[f"c_{first}_{node}"], figs[f"c_again_{node}"]
+        if abs(a - b) > 1e-6 * abs(a) + 1e-19:
+            raise ModelError(f"cdac: {first} read {a:.6g} F at {node} first, {b:.6g} F last: "
+                             "the draw changed inside the run")
     c = {}
-    for k in range(BITS):
-        node = "t" if k >= 5 else "l"
-        c[f"c{k}"] = -figs[f"c_b{k}_{node}"]         # current into the holding source: the plate moved
-    c["cb"] = -figs["c_top_l"]
-    msb = sum(c[f"c{k}"] for k in range(5, BITS))
-    lsb = sum(c[f"c{k}"] for k in range(5))
-    c["cpt"] = figs["c_top_t"] - msb - c["c5"] - c["cb"]
-    c["cpl"] = figs["c_l_l"] - lsb - c["c0"] - c["cb"]
+    for h in SIDES:
+        t, l = f"t{h}", f"l{h}"
+        for k in range(BITS):
+            node = t if k >= 5 else l
+            c[f"{h}_c{k}"] = figs[f"c_z_{node}"] - figs[f"c_b{k}_{node}"]
+        msb = sum(c[f"{h}_c{k}"] for k in range(5, BITS))
+        lsb = sum(c[f"{h}_c{k}"] for k in range(5))
+        c[f"{h}_cs"] = -figs[f"c_trk_{t}"] - msb
+        c[f"{h}_cd"] = -figs[f"c_z_{l}"] if h == "n" else c[f"{h}_c0"]
+        c[f"{h}_cb"] = -figs[f"c_{t}_{l}"]
+        c[f"{h}_cpt"] = figs[f"c_{t}_{t}"] - msb - c[f"{h}_cs"] - c[f"{h}_cb"]
+        c[f"{h}_cpl"] = figs[f"c_{l}_{l}"] - lsb - c[f"{h}_cd"] - c[f"{h}_cb"]
     for name, v in c.items():
         if not v > 0:
             raise ModelError(f"cdac: {name} = {v:.4g} F is not positive")
@@ -138,6 +180,14 @@ def capacitances(figs):
         if name.endswith("_re") and v > 0.05 * abs(figs[name[:-3]]) + 1e-18:
             raise ModelError(f"cdac: {name[:-3]} has a real part of {v:.3g} F-equivalent (not a capacitance)")
     return c
+
+
+def cdac_run(work, common):
+    """The capacitances of both halves, one draw, from model_cdac.sp."""
+    control, names = cdac_control()
+    deck = work / "model_cdac.sp"
+    deck.write_text(fill(HERE / "model_cdac.sp", dict(common, STEPS=control)))
+    return capacitances(run_ngspice(deck, work, names))
 
 
 # ---- comparator noise
@@ -325,7 +375,7 @@ def start_tran(work, common, half, levels):
     deck = work / f"model_tran_{half}.sp"
     deck.write_text(fill(HERE / "model_tran.sp", dict(
         common, BENCH=work / "tb.inc", PWLP=" ".join(pwl_p), PWLN=" ".join(pwl_n), TSTOP=f"{tstop:.6g}",
-        OUT=f"model_tran_{half}.dat")))
+        OUT=f"model_tran_{half}.dat", CPU=f"model_tran_{half}_cpu.txt")))
     proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work,
                             stdout=open(work / f"model_tran_{half}.log", "w"), stderr=subprocess.STDOUT)
     TRAN.append(proc)
@@ -338,6 +388,8 @@ def end_tran(work, half, proc, n):
     text = log.read_text(errors="replace")
     if rc != 0 or any(b in text for b in ngrun.BAD):
         raise ModelError(f"model_tran_{half}.sp: ngspice failed (exit {rc}); see {log}")
+    cpu = work / f"model_tran_{half}_cpu.txt"
+    print(f"model: model_tran_{half}: {cpu.read_text().strip() if cpu.is_file() else 'no ' + cpu.name}", flush=True)
     return tran_codes(work / f"model_tran_{half}.dat", n)
 
 
@@ -353,37 +405,25 @@ def bench_text(root):
     return text
 
 
-def main():
+def environment():
+    """signoff's settings for this run: (env, work folder, vdd, temperature in K)."""
     env = {}
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
         if not os.environ.get(k):
             raise ModelError(f"{k} is not set")
         env[k] = os.environ[k]
     work = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
     for p in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], VVP):
         if not Path(p).is_file():
             raise ModelError(f"{p}: no such file")
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
     print(f"model: corner {env['SIGNOFF_CORNER']}", flush=True)
+    return env, work, float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]) + 273.15
 
-    # the transistor runs first, as they are the longest: levels 1-4 and 5-8, each after its own
-    # wake, side by side (half the wall time of one run of eight, for 17 % more CPU)
-    (work / "tb.inc").write_text(bench_text(ROOT))
-    trans = [(half, levels, start_tran(work, common, half, levels)) for half, levels in HALVES]
 
-    # CDAC capacitances
-    copies, prints = cdac_copies()
-    deck = work / "model_cdac.sp"
-    deck.write_text(fill(HERE / "model_cdac.sp", dict(common, COPIES=copies, PRINTS=prints)))
-    names = [f"c_{n}_{s}" for n in [f"b{k}" for k in range(BITS)] + ["top", "l"] for s in ("t", "l")]
-    figs = run_ngspice(deck, work, names + [n + "_re" for n in names])
-    caps = capacitances(figs)
-
-    # comparator: noise, thresholds at trim 15, 16, 17 and 16 with HS
+def comparator_noise(work, common):
+    """The comparator's input-referred noise (V rms) and its integration times (s)."""
     deck = work / "model_tint.sp"
     deck.write_text(fill(HERE / "model_tint.sp", dict(common, VSTART=V_START, VEND=V_END)))
     tint = run_ngspice(deck, work, ["t_x_ns", "t_o_ns", "x_at_o0"])
@@ -405,17 +445,21 @@ def main():
         common, XLEVELS=", ".join(f"{v:.3f}" for v in x_levels), OLEVELS=", ".join(f"{v:.3f}" for v in o_levels),
         NOISE_RUNS="\n".join(runs))))
     run_ngspice(deck, work)
-    sigma_n = comp_noise(states)
+    return comp_noise(states), t_x, t_o
+
+
+def comparator_thresholds(work, env, vdd):
+    """The comparator's thresholds (V) at TRIM 16, 17, 15 and at 16 with HS."""
     tcom = trim.common_fields(env)
     try:
-        thr = {(c, h): trim.raw_threshold(work, tcom, vdd, c, h, f"thr_{c}{'_hs' if h else ''}")[0]
-               for c, h in ((16, False), (17, False), (15, False), (16, True))}
+        return {(c, h): trim.raw_threshold(work, tcom, vdd, c, h, f"thr_{c}{'_hs' if h else ''}")[0]
+                for c, h in ((16, False), (17, False), (15, False), (16, True))}
     except trim.BenchError as exc:
         raise ModelError(f"comparator: {exc}") from None
-    step = (thr[(17, False)] - thr[(15, False)]) / 2
-    hs_shift = thr[(16, True)] - thr[(16, False)]
 
-    # reference: refsettle with the corner's models
+
+def reference_run(work, env):
+    """VREFBUF's offset (mV) and its error 125 ns after the MSB trial (V), from refsettle.sp."""
     rs = (HERE / "refsettle.sp").read_text().replace("$ROOT", str(ROOT))
     deck = work / "refsettle.sp"
     deck.write_text(f"{rs.splitlines()[0]}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
@@ -425,56 +469,108 @@ def main():
         steps, _ = settle.settle(settle.read_wave(str(work / "refsettle.dat")))
     except settle.SettleError as exc:
         raise ModelError(f"refsettle: {exc}") from None
-    err_msb = dict((n, e) for n, _, e in steps)["msb"]
+    return voff_mv, dict((n, e) for n, _, e in steps)["msb"]
 
+
+def fields(env):
+    """Fields that the model's block decks share."""
+    return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+
+
+def block_runs(work, env, vdd, temp_k):
+    """The model's parameters from the block runs at the corner (written to model_params.txt), and
+    the figures that the model bench prints of them."""
+    common = fields(env)
+    caps = cdac_run(work, common)
+    sigma_n, t_x, t_o = comparator_noise(work, common)
+    thr = comparator_thresholds(work, env, vdd)
+    step = (thr[(17, False)] - thr[(15, False)]) / 2
+    hs_shift = thr[(16, True)] - thr[(16, False)]
+    voff_mv, err_msb = reference_run(work, env)
     params = dict(caps, vref=VREF + voff_mv * 1e-3, ref_err_msb=err_msb, thr16=thr[(16, False)], step=step,
                   hs_shift=hs_shift, sigma_n=sigma_n, temp_k=temp_k, seed=MODEL_SEED)
     for k, v in params.items():
         print(f"model: {k} = {v:.6g}", flush=True)
     write_params(work / "model_params.txt", params)
+    figs = cap_figures(caps) + noise_figures(sigma_n, t_x, t_o) + [
+        ("trim_step_mv", step * 1e3, 4), ("hs_shift_mv", hs_shift * 1e3, 4), ("thr16_mv", thr[(16, False)] * 1e3, 4),
+        ("vref_off_mv", voff_mv, 4), ("ref_err_msb_mv", err_msb * 1e3, 5)]
+    return params, figs
 
-    # the model: spectrum, then the eight levels as the transistor run has them
-    vvp = compile_model(work)
+
+def cap_figures(caps):
+    """(name, value, digits) of the CDAC run: the bridge, TOP's parasitic and one unit, each half."""
+    return [(f"{name}{'' if h == 'p' else '_n'}_ff", caps[f"{h}_{key}"] * 1e15, 4)
+            for h in SIDES for name, key in (("cb", "cb"), ("cpt", "cpt"), ("cu", "c5"))]
+
+
+def noise_figures(sigma_n, t_x, t_o):
+    return [("comp_noise_mv", sigma_n * 1e3, 4), ("t_x_ns", t_x * 1e9, 4), ("t_o_ns", t_o * 1e9, 4)]
+
+
+def tone_run(work, vvp, params):
+    """SNDR, SFDR (dB) and ENOB of the model's -1 dBFS tone."""
     amp = VREF * 10 ** (AMP_DBFS / 20)
     fin = TONE_BIN / N_FFT * FS
     rec = run_model(work, vvp, params, [f"+amp={amp:.9g}", f"+fin={fin:.9g}"], "model_tone.txt", N_FFT + 4)
-    sndr, sfdr, enob = spectrum([c for _, c in rec[4:]], TONE_BIN)
+    return spectrum([c for _, c in rec[4:]], TONE_BIN)
+
+
+def levels_run(work, vvp, params):
+    """The model's codes at the eight levels, as the transistor runs have them."""
     mcodes = []
     for half, levels in HALVES:
         (work / f"steps_{half}.txt").write_text("".join(f"{t * 1e9:.3f} {level_vdiff(c):.6f}\n"
                                                         for t, c in zip(step_times(len(levels)), levels)))
         mcodes += [c for _, c in run_model(work, vvp, params, [f"+steps=steps_{half}.txt"],
                                            f"model_levels_{half}.txt", len(levels))]
+    return mcodes
 
-    # the transistor runs' codes
+
+def print_figures(figs):
+    for name, v, digits in figs:
+        print(f"{name} = {v:.{digits}f}")
+
+
+def model_bench():
+    """Block runs and the model's spectrum."""
+    env, work, vdd, temp_k = environment()
+    params, figs = block_runs(work, env, vdd, temp_k)
+    sndr, sfdr, enob = tone_run(work, compile_model(work), params)
+    print_figures(figs + [("sndr_db", sndr, 3), ("sfdr_db", sfdr, 3), ("enob", enob, 4)])
+
+
+def agree_bench():
+    """Block runs, the model at the eight levels and its transistor runs."""
+    env, work, vdd, temp_k = environment()
+    common = fields(env)
+    # the transistor runs first, as they are the longest: levels 1-4 and 5-8, each after its own
+    # wake, side by side (half the wall time of one run of eight, for 17 % more CPU)
+    (work / "tb.inc").write_text(bench_text(ROOT))
+    trans = [(half, levels, start_tran(work, common, half, levels)) for half, levels in HALVES]
+    params, _ = block_runs(work, env, vdd, temp_k)
+    mcodes = levels_run(work, compile_model(work), params)
     tcodes = []
     for half, levels, proc in trans:
         tcodes += end_tran(work, half, proc, len(levels))
-    agree = agreement(mcodes, tcodes)
-
     print(f"model: levels {LEVEL_CODES}")
     print(f"model: model codes {mcodes}")
     print(f"model: transistor codes {tcodes}")
-    print(f"cb_ff = {caps['cb'] * 1e15:.4f}")
-    print(f"cpt_ff = {caps['cpt'] * 1e15:.4f}")
-    print(f"cu_ff = {caps['c5'] * 1e15:.4f}")
-    print(f"comp_noise_mv = {sigma_n * 1e3:.4f}")
-    print(f"t_x_ns = {t_x * 1e9:.4f}")
-    print(f"t_o_ns = {t_o * 1e9:.4f}")
-    print(f"trim_step_mv = {step * 1e3:.4f}")
-    print(f"hs_shift_mv = {hs_shift * 1e3:.4f}")
-    print(f"thr16_mv = {thr[(16, False)] * 1e3:.4f}")
-    print(f"vref_off_mv = {voff_mv:.4f}")
-    print(f"ref_err_msb_mv = {err_msb * 1e3:.5f}")
-    print(f"sndr_db = {sndr:.3f}")
-    print(f"sfdr_db = {sfdr:.3f}")
-    print(f"enob = {enob:.4f}")
-    print(f"agree_lsb = {agree}")
+    print(f"agree_lsb = {agreement(mcodes, tcodes)}")
+
+
+def main(argv):
+    if argv[1:] == []:
+        model_bench()
+    elif argv[1:] == ["agree"]:
+        agree_bench()
+    else:
+        raise ModelError(f"usage: python3 benches/model.py [agree], not {' '.join(argv[1:])}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except ModelError as e:
         print(f"model: {e}", file=sys.stderr)
         sys.exit(1)

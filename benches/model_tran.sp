@@ -15,5 +15,7 @@ tran 0.5n @TSTOP@ 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata @OUT@ v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+* the run's CPU time, to @CPU@ in the run's folder
+shell python3 @ROOT@/benches/runcpu.py @CPU@
 .endc
 .end

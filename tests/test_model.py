@@ -1,6 +1,7 @@
 """Tests of benches/model.py."""
 # usage: python3 -m unittest tests.test_model
 import math
+import re
 import sys
 import tempfile
 import unittest
@@ -10,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import mismatch  # noqa: E402
 import model  # noqa: E402
 
 N, BIN = 4096, 501
@@ -60,40 +62,165 @@ class Spectrum(unittest.TestCase):
 
 
 class Capacitances(unittest.TestCase):
-    def figs(self, cu=34e-15, cb=36e-15, cpt=90e-15, cpl=30e-15):
+    # the N half unlike the P half in every value, so that a reading taken from the wrong half shows
+    P = dict(cu=34e-15, cs=35e-15, cb=36e-15, cpt=90e-15, cpl=30e-15)
+    N = dict(cu=33e-15, cs=32e-15, cb=37e-15, cpt=95e-15, cpl=28e-15, cd=31e-15)
+
+    def figs(self):
+        """The readings of model_cdac.sp for two halves of known capacitances: the current into a
+        holding source over j 2 pi f, as the deck prints them."""
         f = {}
-        for k in range(10):
-            ck = cu * (1 << (k % 5))
-            on, off = ("t", "l") if k >= 5 else ("l", "t")
-            f[f"c_b{k}_{on}"] = -ck               # current into the holding source
-            f[f"c_b{k}_{off}"] = 0.0
-        f["c_top_t"] = 31 * cu + cu + cb + cpt
-        f["c_top_l"] = -cb
-        f["c_l_l"] = 31 * cu + cu + cb + cpl
-        f["c_l_t"] = -cb
+        half = {"p": self.P, "n": self.N}
+        cd = {"p": self.P["cu"], "n": self.N["cd"]}
+
+        def c_k(h, k):
+            return half[h]["cu"] * (1 << (k % 5)) * (1 + 0.01 * k if h == "n" else 1)
+        for step, given in model.cdac_steps():
+            for h in "pn":
+                on = [k for k in range(10) if given.get(f"d{k}")]
+                t = -sum(c_k(h, k) for k in on if k >= 5)
+                l = -sum(c_k(h, k) for k in on if k < 5)
+                if h == "n" and given.get("aref"):
+                    l -= cd[h]                      # BD of the N half on VREFBUF
+                if given.get("ain"):
+                    t = -(sum(c_k(h, k) for k in range(5, 10)) + half[h]["cs"])
+                whole_t = sum(c_k(h, k) for k in range(5, 10)) + half[h]["cs"] + half[h]["cb"] + half[h]["cpt"]
+                whole_l = sum(c_k(h, k) for k in range(5)) + cd[h] + half[h]["cb"] + half[h]["cpl"]
+                if given.get(f"at{h}"):
+                    t, l = whole_t, -half[h]["cb"]
+                if given.get(f"al{h}"):
+                    t, l = -half[h]["cb"], whole_l
+                f[f"c_{step}_t{h}"], f[f"c_{step}_l{h}"] = t, l
         for k in list(f):
             f[k + "_re"] = 0.0
         return f
 
     def test_known(self):
         c = model.capacitances(self.figs())
-        self.assertAlmostEqual(c["c9"], 16 * 34e-15, delta=1e-18)
-        self.assertAlmostEqual(c["c4"], 16 * 34e-15, delta=1e-18)
-        self.assertAlmostEqual(c["cb"], 36e-15, delta=1e-18)
-        self.assertAlmostEqual(c["cpt"], 90e-15, delta=1e-18)
-        self.assertAlmostEqual(c["cpl"], 30e-15, delta=1e-18)
+        for h, want in (("p", self.P), ("n", self.N)):
+            scale = 1.09 if h == "n" else 1.0
+            self.assertAlmostEqual(c[f"{h}_c9"], 16 * want["cu"] * scale, delta=1e-18)
+            self.assertAlmostEqual(c[f"{h}_c4"], 16 * want["cu"] * (1.04 if h == "n" else 1.0), delta=1e-18)
+            self.assertAlmostEqual(c[f"{h}_c0"], want["cu"], delta=1e-18)
+            for name in ("cs", "cb", "cpt", "cpl"):
+                self.assertAlmostEqual(c[f"{h}_{name}"], want[name], delta=1e-18, msg=f"{h}_{name}")
+        self.assertAlmostEqual(c["n_cd"], 31e-15, delta=1e-18)
+        self.assertAlmostEqual(c["p_cd"], c["p_c0"], delta=1e-18)
+
+    def test_every_parameter(self):
+        c = model.capacitances(self.figs())
+        self.assertEqual(sorted(c), sorted(p for p in model.PARAMS if p[:2] in ("p_", "n_")))
 
     def test_swapped_sign(self):
         f = self.figs()
-        f["c_b3_l"] = -f["c_b3_l"]
+        f["c_b3_ln"] = -f["c_b3_ln"]
         with self.assertRaises(model.ModelError):
             model.capacitances(f)
 
     def test_lossy(self):
         f = self.figs()
-        f["c_b9_t_re"] = 0.2 * abs(f["c_b9_t"])
+        f["c_b9_tp_re"] = 0.2 * abs(f["c_b9_tp"])
         with self.assertRaises(model.ModelError):
             model.capacitances(f)
+
+    def test_draw_changed(self):
+        # the last reading repeats the first: a run that drew again between them fails
+        f = self.figs()
+        f["c_again_tn"] *= 1.0003
+        with self.assertRaises(model.ModelError):
+            model.capacitances(f)
+
+    def test_control_prints_every_reading(self):
+        control, names = model.cdac_control()
+        self.assertEqual(control.count("\nreset\n"), len(model.cdac_steps()))
+        self.assertEqual(sorted(n for n in names if not n.endswith("_re")), sorted(k for k in self.figs()
+                                                                                 if not k.endswith("_re")))
+
+    def test_read_figure(self):
+        self.assertAlmostEqual(model.read_figure("c_b9_tp = -5.02246E-13\n", "c_b9_tp", "log"), -5.02246e-13)
+        for text in ("c_b9_tp = nan\n", "c_b9_tp = x1\n", "c_b9_tn = 1e-13\n", ""):
+            with self.assertRaises(model.ModelError):
+                model.read_figure(text, "c_b9_tp", "log")
+
+
+class FirstValid(unittest.TestCase):
+    def write(self, text):
+        p = Path(tempfile.mkdtemp()) / "sar_ctrl.sv"
+        p.write_text(text)
+        return p
+
+    def test_known(self):
+        # WAIT 24: edge 83, 81 cycles after the wake at 150 ns (5.208 us); WAIT 8: 16 cycles sooner
+        p = self.write("module sar_ctrl #(\n    parameter int WAIT = 24   // cycles\n) ();\n")
+        self.assertEqual(model.read_wait(p), 24)
+        self.assertAlmostEqual(model.first_valid(24), 5.2080e-6, delta=1e-12)
+        self.assertAlmostEqual(model.first_valid(8), 4.2080e-6, delta=1e-12)
+
+    def test_product(self):
+        self.assertAlmostEqual(model.T_FIRST_VALID, model.first_valid(model.read_wait()), delta=1e-15)
+
+    def test_cosim_view_same_wait(self):
+        # the transistor runs take WAIT from sar_ctrl_ng's own default, the model from sar_ctrl's
+        text = (Path(model.ROOT) / "rtl" / "sar_ctrl_ng.sv").read_text()
+        found = re.findall(r"parameter\s+int\s+WAIT\s*=\s*(\d+)", text)
+        self.assertEqual([int(w) for w in found], [model.read_wait()])
+
+    def test_missing_or_garbled(self):
+        for text in ("module sar_ctrl;\n", "parameter int WAIT = x8\n", "parameter int WAIT = 0\n",
+                     "parameter int WAIT = 8\nparameter int WAIT = 9\n"):
+            with self.assertRaises(model.ModelError, msg=text):
+                model.read_wait(self.write(text))
+        with self.assertRaises(model.ModelError):
+            model.read_wait(Path("/nonexistent/sar_ctrl.sv"))
+
+
+class Mismatch(unittest.TestCase):
+    def folder(self, enobs):
+        d = Path(tempfile.mkdtemp())
+        for i, e in enumerate(enobs, start=1):
+            r = d / "spec" / "mismatch" / f"ff_hot_sample_{i}"
+            r.mkdir(parents=True)
+            (r / "command.log").write_text(f"model: corner ff_hot\nsndr_db = 60.1\nenob = {e}\n")
+        return d
+
+    def test_least_and_median_both_orders(self):
+        a = [9.71, 9.52, 9.66, 9.60, 9.70]
+        self.assertEqual(mismatch.least_and_median(a), (9.52, 9.66, 1))
+        self.assertEqual(mismatch.least_and_median(a[::-1]), (9.52, 9.66, 3))
+
+    def test_summary(self):
+        # eleven samples, the least in sample 10 (sorted by number, not by name)
+        enobs = [9.7, 9.6, 9.5, 9.72, 9.71, 9.69, 9.68, 9.67, 9.66, 9.1, 9.65]
+        least, median = mismatch.summary(self.folder(enobs), 11)
+        self.assertEqual((least, median), (9.1, 9.67))
+
+    def test_summary_wrong_count(self):
+        with self.assertRaises(model.ModelError):
+            mismatch.summary(self.folder([9.7, 9.6]), 3)
+
+    def test_garbled_or_missing(self):
+        d = self.folder([9.7, 9.6])
+        (d / "spec" / "mismatch" / "ff_hot_sample_2" / "command.log").write_text("enob = 9.x\n")
+        with self.assertRaises(model.ModelError):
+            mismatch.summary(d)
+        (d / "spec" / "mismatch" / "ff_hot_sample_2" / "command.log").write_text("enob = 9.6\nenob = 9.7\n")
+        with self.assertRaises(model.ModelError):
+            mismatch.summary(d)
+        (d / "spec" / "mismatch" / "ff_hot_sample_2" / "command.log").unlink()
+        with self.assertRaises(model.ModelError):
+            mismatch.summary(d)
+        with self.assertRaises(model.ModelError):
+            mismatch.summary(Path(tempfile.mkdtemp()))
+
+    def test_weight_errors(self):
+        # MSB side of 31 units and CS; bit 9 one unit heavy: +1 unit of 32 LSB, less its share of it
+        p = {f"p_c{k}": 30e-15 * (1 << (k - 5)) for k in range(5, 10)}
+        p["p_cs"] = 30e-15
+        self.assertAlmostEqual(max(abs(v) for v in mismatch.weight_errors(p, "p").values()), 0.0, delta=1e-9)
+        p["p_c9"] += 30e-15
+        err = mismatch.weight_errors(p, "p")
+        self.assertAlmostEqual(err[9], (17 / 33 * 32 - 16) * 32, delta=1e-9)
+        self.assertAlmostEqual(err[5], (1 / 33 * 32 - 1) * 32, delta=1e-9)
 
 
 class Noise(unittest.TestCase):

@@ -104,8 +104,9 @@ run with no figure, as does a crossing that is never found.
 wake: the whole converter on transistors, two wakes in one run (DR6)
 
 ```
-Input at level 8. Wake from sleep at 150 ns; WAKE dropped at 6.2 us, in the middle of the second
-frame (the converter finishes the frame and sleeps at ~7.2 us); 2 us asleep; wake again at 9.2 us.
+Input at level 8. Wake from sleep at 150 ns; WAKE dropped at 5.2 us, in the middle of the second
+frame (the converter finishes the frame and sleeps at ~6.3 us); 2 us asleep; wake again at 8.2 us;
+the run ends at 12.55 us, just past the second wake's first VALID.
 wake_us (benches/codes.py) = the worse of the two times from WAKE to the first VALID from which
 every code is within 2 LSB of the level's code: the bench times a correct code, not the counter.
 ```
@@ -116,7 +117,7 @@ power: analog supply power of the whole converter converting at 500 kS/s (typica
 
 ```
 Input at level 5. Wake at 150 ns; the mean VDDA current over the whole frame that follows the
-first VALID (VALID to VALID: the track, ten bit cycles, the buffer and the comparator).
+first VALID (4.33 to 6.33 us; the run ends at 6.45 us) (VALID to VALID: the track, ten bit cycles, the buffer and the comparator).
 avdd_uw = vdd * mean I(VDDA). The controller's own power is the digital supply's (it runs in
 d_cosim); the bridges' drive of the leaf cells' input gates is counted there too.
 ```
@@ -127,8 +128,9 @@ pd: power-down current of the whole converter (row at 85 C and 1.9 V, every corn
 
 ```
 Reset released at 100 ns, WAKE held low, the clock running: the converter sleeps with PD high.
-idd_ua = mean of I(VDDA) + I(VREFIN) over 1 us after 3 us asleep, from a transient (an operating
-point could hide a metastable latch).
+idd_ua = mean of I(VDDA) + I(VREFIN) over 1 us (16 clock periods) after 2 us asleep, from a
+transient (an operating point could hide a metastable latch); the current is settled within about
+1.5 us. Steps up to 2 ns: the clock pin's 1 ns edges set their own.
 ```
 
 ## benches/gyrosar_tb.inc
@@ -140,7 +142,10 @@ The deck sets: vdiff (VINP - VINN, V), and tw1, tw2, tw3 (WAKE rises at tw1, fal
 rises again at tw3; a time past the run's end leaves that edge out). The inputs are one-point PWL
 sources at vdiff, which a deck may step (alter @vinp[pwl], as benches/model_tran.sp does).
 Sources: inputs through 500 ohm, VREFIN through 1 kohm, CLK, WAKE and RST_N through 50 ohm with
-1 ns edges. Each output loaded by a logic input and its wire (10 fF).
+1 ns edges. Each output loaded by a logic input and its wire (10 fF). The decks step at most 2 ns;
+the file's first comment gives the runs that showed the same codes as with 0.5 ns, and why device
+bypass stays off. Each deck's last line, `shell python3 $ROOT/benches/runcpu.py`, writes the run's
+own CPU time to run_cpu.txt in its folder, which CI lists.
 ```
 
 ## benches/levels.inc
@@ -157,7 +162,8 @@ Sets tcode (the target code) and vdiff (VINP - VINN at its centre); needs level 
 
 Both set the input and include benches/first_run.inc, the run they share. The first code after a
 wake, whole converter on transistors, controller in the loop: reset, wake at
-150 ns, WAIT, the offset trim, one frame. dc puts the input at one of the eight DC levels
+150 ns, WAIT (the VCM boost on), the offset trim, one frame; the run ends at 4.45 us, just past the
+first VALID. dc puts the input at one of the eight DC levels
 (benches/levels.inc); first at the centre of any code (`.param code`). Both save the DOUT and VALID
 waveforms (codes.dat), and node L of both halves with the trim nets TRIM4..TRIM0 (nodes.dat).
 benches/codes.py then prints:
@@ -182,9 +188,10 @@ VALID prints no figure and fails. codes_seen counts the codes of the run.
 
 ## benches/cdac.sp
 
-Both halves of the split array as in the converter, each with its 12 bottom-plate switches, the
-shared phase generator bpph, the top switch and the two switches of node L (SL and PD), on one VCM
-from the vcm cell. Frame A tracks 0.9 / 0.3 V after a frame at 0.6 / 0.6 V; frame B samples
+Both halves of the split array as in the converter (the drawn cell, extracted, wherever signoff
+has its layout), each with its 12 bottom-plate switches, the shared phase generator bpph, the top
+switch and the two switches of node L (SL and PD), on one VCM from the vcm cell (its wake boost off,
+ST held low at the cell). signoff/cdac.toml holds its row cdac_dnl_mid on dnl_b9_lsb. Frame A tracks 0.9 / 0.3 V after a frame at 0.6 / 0.6 V; frame B samples
 0 / 1.2 V, then steps each P-side plate alone to VREF for 125 ns (B9 .. B0, then BD).
 
 ```
@@ -274,16 +281,23 @@ conversion and their kickback are seen only by the whole-circuit benches.
 
 ## benches/model.py
 
-The command bench of the model rows (enob, enob_stretch, model_agree), once for each corner. It
-starts its transistor run (benches/model_tran.sp) and, while that runs, the block runs that set the
-model's parameters, each through signoff's header and netlist at the corner:
+The command bench of the model rows, once for each corner, in two modes over the same functions:
+`model` (enob, enob_stretch) runs the block runs and the model's spectrum; `agree` (model_agree,
+`python3 benches/model.py agree`) starts its transistor runs (benches/model_tran.sp), runs the same
+block runs while they run, then the model and the transistors at the eight DC levels. A planted
+fault on the model (bridge_unit, judged by enob) so reruns only the block runs and the spectrum. The
+block runs, each through signoff's header and netlist at the corner:
 
 ```
-model_cdac.sp    one dac2 with its comparator per copy, in the converting state, TOP and L held by
-                 sources; AC at 1 MHz: each C_k (VREFBUF moved, code one-hot), the bridge CB and
-                 TOP's whole capacitance (TOP moved), L's whole capacitance (L moved). The parasitics
-                 cpt and cpl are the wholes less what the array accounts for; CS and CD are taken as
-                 one unit each (c5, c0), as drawn. Wire loads are the schematic's estimates.
+model_cdac.sp    one dac2 with its comparator, so that every reading is of one mismatch draw: TOP
+                 and L of each half held by sources that read their currents at 1 MHz, in the
+                 converting state; alterparam and reset between readings set what moves: VREFBUF
+                 with one plate of each half on it (C_k), VREFBUF with none (the N half's BD), VINP
+                 and VINN in the track with ST low (the MSB side and CS), TOP of each half (its
+                 whole, and the bridge into L), L of each half (its whole). The last reading repeats
+                 the first and must match it (the draw kept). The parasitics cpt and cpl are the
+                 wholes less what the array accounts for; the P half's CD is one unit (c0), as only
+                 L's whole counts where BD sits on VSSA. The CDAC is the drawn cell, extracted.
 model_tint.sp    one decision of the comparator at 1 mV: how long its pair charges its drains X (from
                  X's mean at 0.05 V to the outputs' mean at 0.05 V, t_x) and then its outputs O (on to
                  0.4 V, where regeneration takes over, t_o), and X at the outputs' start.
@@ -300,28 +314,58 @@ refsettle.sp     benches/refsettle.sp: VREFBUF's offset from VREFIN (voff_mv) an
                  after the MSB trial from mid-scale (settle.py)
 ```
 
-It then compiles the model (model/gyrosar_model.sv, rtl/sar_ctrl.sv, model/model_tb.sv) in Icarus,
-runs 4100 conversions of a -1 dBFS tone in bin 501 of 4096 (61.157 kHz), drops the first four, and
-takes the spectrum with NumPy's FFT (no window, coherent, DC left out, the tone one bin); then the
-eight levels of the dc bench in turn after one wake, as the transistor run has them. Prints the
-parameters it read (cb_ff, cpt_ff, cu_ff, comp_noise_mv, t_x_ns, t_o_ns, trim_step_mv, hs_shift_mv,
-thr16_mv, vref_off_mv, ref_err_msb_mv), then sndr_db, sfdr_db, enob ((SNDR - 1.76) / 6.02, no
-correction for the tone's -1 dBFS) and agree_lsb. It exits non-zero when a run fails, a file is
-missing or garbled, or a figure can't be read; a failing block run ends the transistor run.
-The parameters go to model_params.txt in the run's folder, which `make model-linearity` reads.
+The model takes each half's capacitances (p_c0..p_c9, p_cs, p_cd, p_cb, p_cpt, p_cpl and the n_
+ones) and converts with the two halves as they are. It is compiled (model/gyrosar_model.sv,
+rtl/sar_ctrl.sv, model/model_tb.sv) in Icarus; the model bench runs 4100 conversions of a -1 dBFS
+tone in bin 501 of 4096 (61.157 kHz), drops the first four, and takes the spectrum with NumPy's FFT
+(no window, coherent, DC left out, the tone one bin); the agree bench runs the eight levels of the
+dc bench in turn after one wake, as the transistor runs have them. The first VALID's clock edge is
+3 + WAIT + 22 + 32 cycles after the last edge before the benches' WAKE (150 ns), WAIT read from
+rtl/sar_ctrl.sv's `parameter int WAIT`; a file without exactly one such whole number fails (a unit
+test holds rtl/sar_ctrl_ng.sv's WAIT, which the transistor runs use, to the same number). The model
+bench prints the parameters it read (cb_ff, cpt_ff, cu_ff of the P half, cb_n_ff, cpt_n_ff, cu_n_ff
+of the N half, comp_noise_mv, t_x_ns, t_o_ns, trim_step_mv, hs_shift_mv, thr16_mv, vref_off_mv,
+ref_err_msb_mv), then sndr_db, sfdr_db and enob ((SNDR - 1.76) / 6.02, no correction for the
+tone's -1 dBFS); the agree bench prints agree_lsb. Each exits non-zero when a run fails, a file is
+missing or garbled, or a figure can't be read; a failing block run ends the transistor runs. Both
+write model_params.txt in the run's folder, which `make model-linearity` reads.
 
 ## benches/model_tran.sp
 
 model_tran: the eight DC levels in turn after one wake, whole circuit on transistors
 
 ```
-Template of benches/model.py, two runs a corner (levels 1-4 and 5-8). The bench of gyrosar_tb.inc
-(its levels written in) with WAKE up at 150 ns; the input steps 20 ns after each VALID's clock edge
-to the next level's code centre (levels.inc's codes 65, 194, 324, 456, 592, 704, 789, 938), one
-frame a level, 74 ns before the next sampling instant; the first level is the first code after the
-wake. Writes VALID and DOUT for codes.py's reader, which must find each VALID within 10 ns after
-its clock edge (81 cycles after WAKE, then every 32).
+Template of benches/model.py's agree mode, two runs a corner (levels 1-4 and 5-8). The bench of
+gyrosar_tb.inc (its levels written in) with WAKE up at 150 ns; the input steps 20 ns after each
+VALID's clock edge to the next level's code centre (levels.inc's codes 65, 194, 324, 456, 592, 704,
+789, 938), one frame a level, 74 ns before the next sampling instant; the first level is the first
+code after the wake. Writes VALID and DOUT for codes.py's reader, which must find each VALID within
+10 ns after its clock edge (3 + WAIT + 22 + 32 cycles after WAKE, then every 32). Ends with
+`shell python3 @ROOT@/benches/runcpu.py model_tran_a_cpu.txt` (or _b), the run's CPU time, which
+the agree bench prints as it reads the codes and CI lists.
 ```
+
+## benches/mismatch.py
+
+The command bench of enob_mismatch, once for each fixed-seed sample at ff_hot: model_cdac.sp (both
+halves from one instance, on the sample's draw), model_tint.sp and model_noise.sp, then the model's
+-1 dBFS spectrum on those parameters. It runs no whole-circuit transient, no threshold run and no
+refsettle: the trim step, HS shift and the threshold at TRIM 16 stay at the model's round design
+values and VREFBUF at 1.2 V, settled (the trim leaves an offset, which the spectrum does not see);
+the model's noise keeps one seed, so the samples differ by their draw. Prints the CDAC and noise
+figures of the model bench, w_p_err_lsb and w_n_err_lsb (the largest error of bits 9..5 against
+their share of the MSB side, in LSB), sndr_db, sfdr_db and enob.
+`python3 benches/mismatch.py summary FOLDER [N]` prints the least and the median enob of a run's
+samples (FOLDER/spec/mismatch/*_sample_*/command.log), and fails on a log without exactly one enob
+or on a count other than N (`make mismatch-100`).
+
+## benches/runcpu.py
+
+Called from a deck's .control section (`shell python3 $ROOT/benches/runcpu.py [FILE]`): walks up
+from its own process to the ngspice that called it and writes `run_cpu_s = N`, that process's user
+plus system CPU seconds, to FILE (run_cpu.txt) in the run's folder; ngspice's shell output never
+reaches its log in batch mode. Where no ngspice is among its callers it writes `run_cpu_s = unknown
+(...)`, which CI lists as unreadable.
 
 ## benches/linearity.py
 

@@ -109,6 +109,19 @@ named.
    the TN switch with its dummy (LSB side -1.01 % before, -0.11 % after at tt; +0.06 % ss_cold,
    -0.35 % ff_hot; 32-code boundaries +0.02 / -0.03 / +0.10 LSB).
 
+9. **On its first extraction the drawn half weighed -0.895 % on its LSB side, and the mid-scale
+   step was +0.60 LSB** (cdac bench at tt, CB 4.12 um as sized on the schematic's wire loads,
+   2026-12-26). Cause, read from the extracted coupling capacitors: the load on L is not the
+   schematic's estimate; each unit's metal4 contact over its own plate adds about 2.1 fF on both
+   sides alike, the bridge's adds 2.05 fF from L to TOP, and L has 13.9 fF to VSSA in the cell.
+   Fix: CB re-sized to 4.14 um from the measured error (the arithmetic is in xschem/cdac.sch):
+   LSB side +0.20 / +0.42 / -0.10 %, mid-scale DNL -0.10 / -0.11 / -0.04 LSB at tt / ss_cold /
+   ff_hot (`signoff run signoff/cdac.toml`).
+10. **B8..B5 weighed 0.11-0.15 % short against B9 in the drawn half.** Cause: the TOP and L bars
+   ran 0.5 um above the top row, whose units are all B9 and B8, and each of those units picked up
+   about 0.05 fF more (2.12 fF a unit against 2.08 for B7..B5). Fix: the top dummy row moved up
+   2 um, so that the bars run 2 um from the top row (B9 2.078, B8 2.094, B7 2.076 fF a unit).
+
 ## bpph and bpsw (bottom-plate switch drivers)
 
 1. **The first code at tt read 512 for 700 after the drivers moved into one bpph.** The waveform
@@ -136,6 +149,18 @@ named.
    divider is 2 x 120 k (5 uA, the budget) and the decap 1 pF, since the top plates are most of the
    load and their track kicks cancel between the halves. VCM at the trim's start: 0.5835 V against
    0.5857 V final (ss_cold, scratch run with the comparator not yet drawn).
+
+2. **The first vcm with a wake boost did not simulate**: "could not find a valid modelname" for
+   its PMOS switch. Cause: pfet_01v8_lvt has no model bin below L = 0.35 um, and the first cut drew
+   the boost's top switch 4/0.15. Fix: 6/0.35.
+3. **The boost's release kicked VREFBUF into the trim's first comparison** (a held-out reading of
+   the changed plan with runs, review table R6.1). With the boost ending on the edge of the first
+   trial, letting go of its 37 uA lifted VREFBUF 36 mV (ss_cold) and 46 mV (ff_hot); at the first
+   CLKC, 62.5 ns later, VREFBUF was still 3.2 mV high at ss_cold and the top plates 0.22 mV apart,
+   against 0.04 mV at the other ten comparisons. Fix: HS, from which the boost is decoded, rises a
+   cycle before the first trial, and WAIT is 10 (the boost on for 9 cycles): at ss_cold the first
+   CLKC sees VREFBUF at 1.20004 V and 0.006 mV between the top plates (first bench at code 700,
+   code right at ss_cold and ff_hot, 2026-12-26).
 
 ## Trim bench
 
@@ -286,6 +311,21 @@ named.
    as the constant, and each VALID must come within 10 ns after its edge; the steps now come 74 ns
    before the sampling instant. The transistor codes at ss_cold level 2 went from 193 to 194, the
    level's own code (CI of 1a4c700): the run had sampled an input still settling.
+7. **Under mismatch, the CDAC run would have read each weight from another array**: model_cdac.sp
+   held twelve copies of dac2, one for each reading, and each copy draws its own units in a
+   mismatch sample, so C9 would have come from one array and C8 from the next; it also read the P
+   half alone. Fix: one dac2 with its comparator, the readings in turn by alterparam and reset in
+   one run (17 AC analyses), both halves read at once, and a last reading that repeats the first
+   and must match it (it matched to every printed digit on ff_hot samples 1 and 2; tests: a
+   changed repeat must fail).
+8. **The model carried its own WAIT**: gyrosar_model passed WAIT = 24 to sar_ctrl, so a WAIT cut in
+   rtl/sar_ctrl.sv would have left the model's first VALID 16 cycles late, and model.py's
+   T_FIRST_VALID was typed in (81 cycles). Fix: the model instantiates sar_ctrl with its own
+   default, and model.py reads WAIT from rtl/sar_ctrl.sv (3 + WAIT + 22 + 32 cycles after the last
+   edge before WAKE); a file with no such whole number, or two, fails.
+9. **The mismatch bench's summary read run.log**, which a command bench doesn't write (its output is
+   command.log); seen on the 2-sample run before the 100-sample run ended. Fix: command.log, and the
+   tests write their logs under that name.
 
 ## Flow
 
