@@ -63,7 +63,7 @@ model-linearity:
 
 # the datasheet's curves (doc/*.png) from the last signoff run and the model bench's runs
 plots:
-	python3 doc/plots.py $(BUILD)/signoff/gyrosar $(MODEL_OUT)
+	python3 doc/plots.py $(BUILD)/signoff/gyrosar $(MODEL_OUT) $(MISMATCH_OUT)
 
 # the CDAC's mismatch through the model (row enob_mismatch, 10 samples in CI): the mismatch bench on
 # 100 fixed-seed samples at ff_hot, then the least and the median enob of them

@@ -52,7 +52,8 @@ AMP_DBFS = -1.0
 MODEL_SEED = 1
 NGSPICE_TIMEOUT = 3600
 TRAN = []                    # the transistor runs, ended if a block run fails
-HALVES = [("a", LEVEL_CODES[:4]), ("b", LEVEL_CODES[4:])]
+# one transient of the eight levels after one wake (two of four, side by side, took 17 % more CPU)
+TRAN_RUNS = [("a", LEVEL_CODES)]
 # the CDAC's halves: P on VINP, N on VINN; each has its own capacitances
 SIDES = ("p", "n")
 CAPS = [f"c{k}" for k in range(BITS)] + ["cs", "cd", "cb", "cpt", "cpl"]
@@ -519,7 +520,7 @@ def tone_run(work, vvp, params):
 def levels_run(work, vvp, params):
     """The model's codes at the eight levels, as the transistor runs have them."""
     mcodes = []
-    for half, levels in HALVES:
+    for half, levels in TRAN_RUNS:
         (work / f"steps_{half}.txt").write_text("".join(f"{t * 1e9:.3f} {level_vdiff(c):.6f}\n"
                                                         for t, c in zip(step_times(len(levels)), levels)))
         mcodes += [c for _, c in run_model(work, vvp, params, [f"+steps=steps_{half}.txt"],
@@ -544,10 +545,9 @@ def agree_bench():
     """Block runs, the model at the eight levels and its transistor runs."""
     env, work, vdd, temp_k = environment()
     common = fields(env)
-    # the transistor runs first, as they are the longest: levels 1-4 and 5-8, each after its own
-    # wake, side by side (half the wall time of one run of eight, for 17 % more CPU)
+    # the transistor run first, as it is the longest
     (work / "tb.inc").write_text(bench_text(ROOT))
-    trans = [(half, levels, start_tran(work, common, half, levels)) for half, levels in HALVES]
+    trans = [(half, levels, start_tran(work, common, half, levels)) for half, levels in TRAN_RUNS]
     params, _ = block_runs(work, env, vdd, temp_k)
     mcodes = levels_run(work, compile_model(work), params)
     tcodes = []

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """The datasheet's curves."""
-# usage: python3 doc/plots.py SIGNOFF_FOLDER MODEL_FOLDER
-#   SIGNOFF_FOLDER  build/signoff/gyrosar of a signoff run (bufloop, wake)
-#   MODEL_FOLDER    build/model-bench of make model-bench and make model-linearity
-# Writes doc/loopgain.png, doc/pm.png, doc/wake.png, doc/spectrum.png, doc/linearity.png.
+# usage: python3 doc/plots.py SIGNOFF_FOLDER MODEL_FOLDER MISMATCH_FOLDER
+#   SIGNOFF_FOLDER   build/signoff/gyrosar of a signoff run (bufloop, wake)
+#   MODEL_FOLDER     build/model-bench of make model-bench and make model-linearity
+#   MISMATCH_FOLDER  build/mismatch-100 of make mismatch-100
+# Writes doc/loopgain.png, doc/pm.png, doc/wake.png, doc/spectrum.png, doc/linearity.png,
+# doc/mismatch.png.
 import csv
 import math
 import sys
@@ -17,6 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import codes  # noqa: E402
+import mismatch  # noqa: E402
 import model  # noqa: E402
 import pm  # noqa: E402
 
@@ -142,9 +145,25 @@ def linearity(mdir):
     save(fig, "linearity.png", mdir / "spec" / "model")
 
 
+def mismatch_hist(folder):
+    runs = sorted(Path(folder).glob("spec/mismatch/*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    values = [mismatch.read_enob(r / "command.log") for r in runs]
+    least, median, _ = mismatch.least_and_median(values)
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.hist(values, bins=20)
+    ax.axvline(8.8, color="r", lw=1, label="limit 8.8")
+    ax.set_xlabel("ENOB (bit)")
+    ax.set_ylabel("samples")
+    ax.legend(fontsize=7)
+    ax.set_title(f"Model ENOB over {len(values)} fixed-seed CDAC mismatch samples at ff_hot: least "
+                 f"{least:.2f}, median {median:.2f}", fontsize=9)
+    save(fig, "mismatch.png", Path(folder) / "spec" / "mismatch")
+
+
 def main(argv):
-    if len(argv) != 3:
-        print(__doc__ + "usage: python3 doc/plots.py SIGNOFF_FOLDER MODEL_FOLDER", file=sys.stderr)
+    if len(argv) != 4:
+        print(__doc__ + "usage: python3 doc/plots.py SIGNOFF_FOLDER MODEL_FOLDER MISMATCH_FOLDER",
+              file=sys.stderr)
         return 2
     spec = Path(argv[1]) / "spec"
     mdir = Path(argv[2])
@@ -153,6 +172,7 @@ def main(argv):
     wake(spec)
     spectrum(mdir)
     linearity(mdir)
+    mismatch_hist(argv[3])
     return 0
 
 

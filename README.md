@@ -94,9 +94,11 @@ The model's parameters, read by the model bench from its block runs at each corn
 
 ## Two commands
 
-    make          netlists the leaf cells, builds the controller for d_cosim, draws the reference
-                  core, then converts the eight DC levels at tt on transistors and prints their codes
-                  (a 5.5 us transient a level: 92-113 s each with eight to ten side by side in CI)
+    make          netlists the leaf cells, builds the controller for d_cosim, draws bias, ota2 and
+                  the CDAC, then converts the eight DC levels at tt on transistors, once each (no
+                  mismatch samples): a 4.45 us transient a level, nproc of them side by side. It
+                  says first how long that should take on your machine, prints a line each minute
+                  while it runs, each code as its run ends, and at the end how long it took
     make test     the tests of the project's measurement scripts, the build, `signoff run` on each
                   configuration in signoff/, the pending list, the CPU time (.ci/run calls this)
 
@@ -111,8 +113,9 @@ Design runs that have no row, each printing what it measures:
 | `make bufloop-regions` | VDS - VDSAT of ota2's devices at unity gain, three corners, schematic |
 | `make crossings` | each block's shortest bench at the crossings (benches/crossings.toml) |
 | `make dr6-wait4` | the wake bench at ss_cold with four mismatch samples, WAIT as built and cut to 4 |
-| `make layout-png` | the pictures doc/bias.png and doc/ota2.png from the drawn cells |
-| `make model-bench` | the model bench at three corners: block runs, spectrum, the eight levels against the transistors |
+| `make layout-png` | the pictures doc/bias.png, doc/ota2.png and doc/cdac.png from the drawn cells |
+| `make model-bench` | the model bench at three corners: block runs, spectrum (the agree bench holds the transistor runs) |
+| `make mismatch-100` | the mismatch bench on 100 fixed-seed CDAC mismatch samples at ff_hot, then the least and the median enob |
 | `make model-linearity` | INL and DNL of the model over all codes at each corner, from the model bench's parameters |
 | `make plots` | the datasheet's curves (doc/*.png) from the last signoff run and the model bench |
 | `make flow` | the controller through the stock OpenROAD flow (build/flow/), with its violations and slack |
@@ -127,7 +130,7 @@ Each leaf cell is one xschem schematic (xschem/NAME.sch); the levels above are h
 | ota2 | xschem/ota2.sch, layout/ota2.tcl | VDDA VSSA INP INN OUT IB PD RZT1 RZT0 | two-stage Miller op-amp, Rz well above 1/gm6; RZT1/0 trim Rz: 00 x1.0, 01 x0.8, 10 x1.2, 11 x0.93; PD high: off, OUT pulled low |
 | refbuf | spice/refbuf.spice | VDDA VSSA PD VREFIN VREFBUF RZT1 RZT0 | bias + ota2 at unity gain + the VREFBUF decap (2 x 27 x 27 um MIM, 2.95 pF) |
 | vcm | xschem/vcm.sch | VDDA VREF VSSA PD ST SAMP HS VCM | VREFBUF / 2 by 2 x 120 k; decap split 0.55 pF to VREF and 0.45 pF to VSSA, so that VCM follows VREFBUF at once; a boost divider of 2 x 16 k, on only while PD is low, ST high, SAMP low and HS low (the controller's wait, and nowhere else), decoded in the cell from the controller's own outputs |
-| cdac | xschem/cdac.sch | TOP L B9..B0 BD BS | one half: MSB side B9..B5 (16..1 Cu) and the sampling dummy BS (1 Cu) on TOP; LSB side B4..B0 (16..1 Cu) and BD (1 Cu) on L; bridge CB (32 Cu + the load on L) / 31 from L to TOP |
+| cdac | xschem/cdac.sch, layout/cdac.tcl | TOP L B9..B0 BD BS VSSA | one half, each unit its own device: MSB side B9..B5 (16..1 Cu) and the sampling dummy BS (1 Cu) on TOP; LSB side B4..B0 (16..1 Cu) and BD (1 Cu) on L; bridge CB (32 Cu + the extracted load on L) / 31, top plate on TOP and bottom plate on L; 47 dummy units in a ring, both plates on VSSA |
 | bpph | xschem/bpph.sch | VDDA VSSA SAMP TN TP EN ENB | the break-before-make phases of all 24 bottom-plate switches |
 | bpsw | xschem/bpsw.sch | VDDA VSSA VIN VREF BP D TN TP EN ENB | one bottom plate: lvt TG to VIN while TN is high; after it, VREF (D = 1) or VSSA (D = 0) while EN is high |
 | topsw | xschem/topsw.sch | TOP VCM ST VSSA VDDA | lvt NMOS from a node to a level while ST is high, with a half-size dummy against its charge |
@@ -188,11 +191,11 @@ a rising edge and falls on a falling edge with no glitch. Asleep and through WAI
 top plates sit on VCM and charge with it. RST_N low (asynchronous) puts every output at a known
 value: asleep, PD high, ST high.
 
-## The drawn core
+## The drawn cells
 
-`make layout` runs layout/core.tcl in Magic, which draws bias and ota2 (layout/bias.tcl,
-layout/ota2.tcl) with the kit's device generators and writes build/layout/bias.gds and ota2.gds;
-nothing it makes is committed. A cell is rows of devices between tap bars: p+ in the substrate, n+
+`make layout` runs layout/core.tcl in Magic, which draws bias, ota2 and one CDAC half
+(layout/bias.tcl, layout/ota2.tcl, layout/cdac.tcl) with the kit's device generators and writes
+build/layout/bias.gds, ota2.gds and cdac.gds; nothing it makes is committed. A cell is rows of devices between tap bars: p+ in the substrate, n+
 in the n-well. In a row, gates rise on metal1 to metal2 tracks above the row, sources and drains
 fall to tracks below it; the tracks run right, across the guard ring, to one metal3 spine a net in a
 channel beside the rows, and the capacitors reach their spines on metal4. ota2's input pair is
@@ -202,7 +205,19 @@ top cell. signoff/core.toml checks both cells (DRC in KLayout and Magic, LVS, th
 extracted netlists), and signoff/gyrosar.toml simulates their extracted netlists (capacitance
 only) wherever a bench holds them.
 
+The CDAC half (used twice by spice/dac2.spice) is a grid of 4 x 4 um cap_mim_m3_1 units, each its
+own device: the MSB side (B9..B5 and BS) common-centroid in one block of 4 rows of 8, point
+symmetric, the LSB side (B4..B0 and BD) likewise in a second block, the bridge CB (4.14 um, sized
+for the extracted load on L) in the column between them with its top plate on TOP and its bottom
+plate on L, and a ring of 47 dummy units, both plates on VSSA, inside a p+ guard ring. TOP and L
+touch top plates only, joined on metal4 bars above the blocks that cross no bottom-plate line; each
+bottom plate runs by a met3 stub to a metal2 track beside its column and down to its met3 bus below
+the array. signoff/cdac.toml checks the cell (DRC in KLayout and Magic, LVS, its row cdac_dnl_mid
+on the extracted netlist at every corner).
+
 ![bias](doc/bias.png) ![ota2](doc/ota2.png)
+
+![cdac](doc/cdac.png)
 
 ## Where things are
 
@@ -210,12 +225,12 @@ only) wherever a bench holds them.
 |---|---|
 | xschem/ | leaf cells, one a file (hand-written schematics and symbols) |
 | spice/ | hand-written levels above them: refbuf, dac2, analog, gyrosar |
-| layout/ | the Magic script of the drawn core, and its picture script |
+| layout/ | the Magic scripts of the drawn cells (bias, ota2, cdac), and their picture script |
 | rtl/ | sar_ctrl.sv (synthesisable controller), sar_ctrl_ng.sv (its d_cosim view) |
 | model/ | the real-number model (gyrosar_model.sv), its record bench (model_tb.sv), the controller's self-checking bench (logic_tb.sv) and reset test (reset_tb.sv), the benches' clock |
 | flow/ | the controller's stock-flow script, its config and SDC, and its timing script |
 | benches/ | plain ngspice decks, the trim, model and logic command benches, post scripts; crossings.toml for `make crossings` |
-| signoff/ | gyrosar.toml (kind models), core.toml (kind analog), the locked gyrosar.limits.toml, pending |
+| signoff/ | gyrosar.toml (kind models), core.toml and cdac.toml (kind analog), the locked gyrosar.limits.toml, pending |
 | tests/ | tests of the measurement scripts, their inputs (cases/), planted faults (faults/), the runner |
 | doc/ | datasheet.md (the user guide and its curves), design_review.rst (the review table), notes.md (each design failure, cause and fix), benches.md (what each bench runs and prints), plots.py and the pictures |
 

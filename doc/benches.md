@@ -105,8 +105,8 @@ wake: the whole converter on transistors, two wakes in one run (DR6)
 
 ```
 Input at level 8. Wake from sleep at 150 ns; WAKE dropped at 5.2 us, in the middle of the second
-frame (the converter finishes the frame and sleeps at ~6.3 us); 2 us asleep; wake again at 8.2 us;
-the run ends at 12.55 us, just past the second wake's first VALID.
+frame (the converter finishes the frame and sleeps at ~6.34 us); 2 us asleep; wake again at 8.35
+us; the run ends at 12.7 us, just past the second wake's first VALID.
 wake_us (benches/codes.py) = the worse of the two times from WAKE to the first VALID from which
 every code is within 2 LSB of the level's code: the bench times a correct code, not the counter.
 ```
@@ -335,13 +335,13 @@ write model_params.txt in the run's folder, which `make model-linearity` reads.
 model_tran: the eight DC levels in turn after one wake, whole circuit on transistors
 
 ```
-Template of benches/model.py's agree mode, two runs a corner (levels 1-4 and 5-8). The bench of
+Template of benches/model.py's agree mode, one run a corner (the eight levels). The bench of
 gyrosar_tb.inc (its levels written in) with WAKE up at 150 ns; the input steps 20 ns after each
 VALID's clock edge to the next level's code centre (levels.inc's codes 65, 194, 324, 456, 592, 704,
 789, 938), one frame a level, 74 ns before the next sampling instant; the first level is the first
 code after the wake. Writes VALID and DOUT for codes.py's reader, which must find each VALID within
 10 ns after its clock edge (3 + WAIT + 22 + 32 cycles after WAKE, then every 32). Ends with
-`shell python3 @ROOT@/benches/runcpu.py model_tran_a_cpu.txt` (or _b), the run's CPU time, which
+`shell python3 @ROOT@/benches/runcpu.py model_tran_a_cpu.txt`, the run's CPU time, which
 the agree bench prints as it reads the codes and CI lists.
 ```
 

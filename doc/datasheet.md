@@ -32,7 +32,7 @@ Codes: code c covers VINP - VINN from -1.2 V + c x 2.34375 mV to -1.2 V + (c + 1
 | mode | how you get there | what happens |
 |---|---|---|
 | sleep | RST_N low, or WAKE low at the end of a frame, or WAKE low while it waits | PD high: the bias, the buffer, the VCM divider and the comparator draw no current; the top plates sit on VCM; DOUT holds the last code |
-| wait | WAKE high while asleep (two flops: up to 3 cycles) | PD falls; 24 cycles (1.5 us) for the bias, VREFBUF and VCM to settle |
+| wait | WAKE high while asleep (two flops: up to 3 cycles) | PD falls; 10 cycles (0.625 us) for the bias, VREFBUF and VCM to settle, VCM's divider boosted for the first 9 (37 uA from VREFBUF) |
 | trim | at the end of the wait | both comparator inputs on VCM; a 5-bit binary search of the trim code, then three votes at the code found and three at one above, landing on the nearest code (22 cycles) |
 | convert | after the trim, and after each frame while WAKE is high | one frame of 32 cycles: track, sample, ten bit trials; DOUT and VALID at its end |
 
@@ -52,7 +52,7 @@ CLK edges of a frame are numbered 0..31 from the frame's start; "k.5" is the fal
 | sampling instant | 1.5 | the top plates float: this is the instant your input is taken |
 | bit b (9..0) | 2 + 3 (9 - b) | the trial code goes out; 125 ns later the comparator decides |
 | new code | 32 (= 0 of the next frame) | DOUT and a one-cycle VALID; tracking starts again |
-| first VALID | 81 cycles after WAKE rises (3 + 24 + 22 + 32) | 5.06 us |
+| first VALID | 67 cycles after WAKE rises (3 + 10 + 22 + 32) | 4.19 us |
 
 ![wake](wake.png)
 
