@@ -43,7 +43,8 @@ VALID_TOL = 10e-9            # VALID rises within this of its clock edge
 T_FRAME = 2e-6
 STEP_AFTER_VALID = 20e-9     # the input steps in the track, 20 ns after VALID
 # the dc bench's eight levels: centre of code 64 + 128 (level - 1) + the low bits of levels.inc
-LEVEL_CODES = [65, 194, 324, 456, 592, 704, 789, 938]
+LEVEL_LOW_BITS = [1, 2, 4, 8, 16, 32, 21, 42]
+LEVEL_CODES = [64 + 128 * k + a for k, a in enumerate(LEVEL_LOW_BITS)]
 # the spectrum: a -1 dBFS tone in bin 501 of 4096 (61.157 kHz at 500 kS/s), coherent
 N_FFT = 4096
 TONE_BIN = 501

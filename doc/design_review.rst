@@ -19,6 +19,13 @@ covers it, and its status. The cases come from four readings:
   by hand, after those changes were built.
 - R5.1-R5.4, held-out runs and checks of the model, its fault and the controller's bench: inputs and
   slips that the rows themselves do not use.
+- DR15-DR20, held-out runs and a reading of the built specification and of the plan past it (the
+  sign-off made cheaper, the CDAC drawn, its mismatch in the model, the comparator next).
+- R6.1-R6.5, one reviewer with no part in the change, who read only the specification and the
+  changed plan (the README's block, sampling and timing tables with WAIT cut to 8 cycles and the VCM
+  boost, the vcm cell's notes, the controller's RTL) and worked the wake, the trim and the first
+  frame through it at ss_cold and ff_hot, with runs of the first and wake benches on copies of the
+  project (2026-12-26).
 
 Unless a row names another source, a figure is from the schematic (xschem netlists of the leaf
 cells with estimated wire loads) through ``signoff sim`` or ``signoff run`` on 2026-12-25, at the
@@ -444,3 +451,11 @@ again after ota2 was sized for offset; CI does not run it.
 
 Every block works at every crossing and every row it holds is met there; nothing needed mending.
 The cases stay runnable as the make target; none is a row.
+
+Run again on 2026-12-26 for the blocks that changed (the CDAC drawn and extracted, the vcm cell
+with its wake boost, WAIT 10), cdac and first only:
+
+- cdac (drawn, extracted): mid-scale DNL -0.22 to +0.10 LSB (row cdac_dnl_mid, within +-0.5), the
+  LSB side -0.27 to +0.54 %, weights within 0.092 LSB of binary, L from -0.050 to 1.36 V.
+- first, code 700: exact at all four; L down to -0.215 V at ss_cold_1v9; VREFBUF 3.95 mV low at
+  ff_hot_rchigh.

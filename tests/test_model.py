@@ -159,6 +159,16 @@ class FirstValid(unittest.TestCase):
     def test_product(self):
         self.assertAlmostEqual(model.T_FIRST_VALID, model.first_valid(model.read_wait()), delta=1e-15)
 
+    def test_levels_are_the_dc_benchs(self):
+        # levels.inc: acode = {level == 1 ? 1 : level == 2 ? 2 : ... : 42}, tcode = 64 + 128 (level - 1) + acode
+        text = (Path(model.ROOT) / "benches" / "levels.inc").read_text()
+        expr = re.search(r"^\.param acode = \{(.*)\}$", text, re.M).group(1)
+        low = [int(v) for v in re.findall(r"\? (\d+)", expr)] + [int(expr.rsplit(":", 1)[1])]
+        self.assertEqual(len(low), 8)
+        self.assertIn("64 + 128 * (level - 1) + acode", text)
+        self.assertEqual(model.LEVEL_CODES, [64 + 128 * k + a for k, a in enumerate(low)])
+        self.assertEqual(model.LEVEL_CODES[5:], [736, 853, 1002])
+
     def test_cosim_view_same_wait(self):
         # the transistor runs take WAIT from sar_ctrl_ng's own default, the model from sar_ctrl's
         text = (Path(model.ROOT) / "rtl" / "sar_ctrl_ng.sv").read_text()

@@ -236,15 +236,17 @@ on the extracted netlist at every corner).
 
 ## Status
 
-Every part of the specification is built, and `signoff run` gives SIGNOFF PASS for both
-configurations (the CI run named under Results): every binding row, the project's own rows, the
-drawn core's checks and the four planted faults. signoff/pending holds the project's own open
-review checks, each with its figure: the model leaves out the comparator's kickback, and reads
-1021 where the transistors read 1019 at the first code after a wake at ff_hot (model_kickback);
-the first code at ff_hot is 2 LSB off at code 1021, where the design aims at 1 (kickback_ends);
-node L dips below VSSA for about a nanosecond at each track start (l_track_dip); L's release
-before the plates move at the track's end is not tested directly (l_release_gap); the trim's
-residual reaches 1.30 mV at ff_hot against a budget of 1.0 (trim_nearest_code); the wake row runs
-with a matched converter (wake_mismatch); the refsettle bench does not yet print the VREFBUF node's
-capacitance range (refsettle); and the design run with WAIT cut short still shows no wrong code
-(dr6_wait_cut). CI prints the pending list whole.
+Every part of the specification is built, with bias, ota2 and the CDAC drawn, and `signoff run`
+gives SIGNOFF PASS for the three configurations (the CI run named under Results): every binding
+row, the project's own rows, the drawn cells' checks and the four planted faults. signoff/pending
+holds the project's own open review checks, each with its figure: the model leaves out the
+comparator's kickback (model_kickback); the first code at ff_hot is 2 LSB off at code 1021, where
+the design aims at 1 (kickback_ends), and the trim's last comparator reset lands in the first track
+(first_track_reset); through the trim, the comparator's kicks move VCM and VREFBUF more than the
+divider holds them (trim_vref_kick); node L dips below VSSA for about a nanosecond at each track
+start (l_track_dip); L's release before the plates move at the track's end is not tested directly
+(l_release_gap); the trim's residual reaches 1.30 mV at ff_hot against a budget of 1.0
+(trim_nearest_code); the wake row runs with a matched converter (wake_mismatch); the refsettle bench
+does not yet print the VREFBUF node's capacitance range (refsettle); the design run with WAIT cut
+short still shows no wrong code (dr6_wait_cut); and the sign-off's cost, in run-equivalents, is
+above the bound set for it (ci_cost). CI prints the pending list whole.

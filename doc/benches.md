@@ -337,8 +337,8 @@ model_tran: the eight DC levels in turn after one wake, whole circuit on transis
 ```
 Template of benches/model.py's agree mode, one run a corner (the eight levels). The bench of
 gyrosar_tb.inc (its levels written in) with WAKE up at 150 ns; the input steps 20 ns after each
-VALID's clock edge to the next level's code centre (levels.inc's codes 65, 194, 324, 456, 592, 704,
-789, 938), one frame a level, 74 ns before the next sampling instant; the first level is the first
+VALID's clock edge to the next level's code centre (levels.inc's codes 65, 194, 324, 456, 592, 736,
+853, 1002), one frame a level, 74 ns before the next sampling instant; the first level is the first
 code after the wake. Writes VALID and DOUT for codes.py's reader, which must find each VALID within
 10 ns after its clock edge (3 + WAIT + 22 + 32 cycles after WAKE, then every 32). Ends with
 `shell python3 @ROOT@/benches/runcpu.py model_tran_a_cpu.txt`, the run's CPU time, which

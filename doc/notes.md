@@ -327,6 +327,13 @@ named.
    command.log); seen on the 2-sample run before the 100-sample run ended. Fix: command.log, and the
    tests write their logs under that name.
 
+10. **The model's agreement ran levels 6-8 at codes 704, 789 and 938, not the dc bench's 736, 853
+   and 1002** (read while the transistor run moved to the agree bench, 2026-12-26). Cause: the
+   codes were typed into benches/model.py under a comment that called them the dc bench's, and no
+   test held them to levels.inc; model_agree so compared the model with the transistors at three
+   codes that no dc row runs. Fix: the codes are computed from levels.inc's low bits (1, 2, 4, 8,
+   16, 32, 21, 42), and a test reads levels.inc and holds them to it.
+
 ## Flow
 
 1. **OpenROAD's own DRC check on 6_final.odb flags one metal spacing item at a cell pin** (li1 at
