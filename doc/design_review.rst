@@ -195,8 +195,11 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        0.5, 0.7, 1.1, 1.5 us after PD falls, where its own final offset is -14 mV (the divider's
        switch drop); the comparator's kicks then move VCM by up to +-30 mV within the trim. With
        WAIT = 24 (1.5 us) VCM is within 2.4 mV of its final value when the trim starts; a shorter
-       WAIT was not taken, since the dc runs already cost less than the 100 s aimed at
-     - met (WAIT 24 kept)
+       WAIT was not taken then, since the dc runs already cost less than the 100 s aimed at. Later
+       the vcm cell got a boost divider for the wait (DR19) and WAIT went to 10: VCM within 0.1 mV
+       of its boosted level 0.5 us after PD falls at ss_cold, the trim comparisons two cycles apart
+       as before (R6.1, R6.2)
+     - met (WAIT 10 with the boost)
    * - DR13
      - a device vector in bufloop voids buf_pm on the extracted ota2; o1 and z exist only if
        labelled
@@ -422,6 +425,124 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - trim_vote_count (T+1 kept on its first two votes): logic_bench 579 failures; 0 without it;
        13 other slips tried on copies (the decision a bit late or early, CLKC a cycle early, DOUT's
        bit 0 stale, WAIT one short, the trim wrapping at 31 and 0, WAKE unsynchronised) were all caught
+     - met
+   * - DR15
+     - a figure is BENCH.NAME, and the locked model_agree read ``model.agree_lsb``: moving the
+       transistor run to its own bench would leave the row without a figure
+     - medium
+     - the lock names ``agree.agree_lsb``; the project copies it; benches/model.py has two modes over
+       the same functions, ``model`` (block runs, spectrum: enob) and ``agree`` (block runs, the model
+       at the eight levels, the transistor runs: model_agree), so the bridge fault reruns no
+       transistor run
+     - ``signoff lock`` LOCK PASS; model_agree 0 LSB at every corner, the eight codes the same as the transistors' (65, 194, 324, 456, 592, 736, 853, 1002 at tt, ss_cold and ff_hot; CI of commit 7104acd); faults check: bridge_unit caught (enob under 8.8; the slip moved into layout/cdac.tcl, since the schematic's CB is no longer simulated: enob 8.57 at ff_hot with it, 9.73 without, signoff sim on a copy, 2026-12-26); the faults check reran no transistor run
+     - met
+   * - DR16
+     - run-equivalents against the design's own dc run hide what drawn cells cost, and a bound of 60
+       leaves a 2-core machine of the slower kind past CI's 120 minutes
+     - high
+     - the reference is frozen: the dc run at tt, level 5 of commit 13e6400, alone; cuts at the
+       causes: the agree split (DR15), WAIT 24 to 10 with the VCM boost (DR19), whole-circuit decks
+       stepping at most 2 ns and stopping just past their last VALID, pd's transient cut to where it
+       is measured, the trim decks with device bypass, the model's CDAC run in one instance
+     - clean-clone CI, empty HOME, 8 cores (2026-12-26): 7104acd 5,991 CPU-s, 14.4 min, 73.7
+       run-equivalents (reference 79.2 and 83.5 CPU-s, run before and after it); 80bbedd 6,494 CPU-s,
+       16.0 min, 54.8 (reference 114.9 and 122.3); 13e6400 and 7104acd side by side, the same
+       hour: 11,061 and 7,957 CPU-s, 28 % fewer. CI prints each whole-circuit run's own CPU time
+     - not met: 28 % fewer against 40 % (pending: ci_cost)
+   * - DR17
+     - the schematics wrote each multi-unit MIM as MF=N m=N, which the kit's combined models read as
+       one unit's draw for all N copies (0.107 % where 16 units give 0.030 %)
+     - medium
+     - xschem/cdac.sch writes each unit as its own instance (C9[15:0] and so on); the VREFBUF decap
+       and the bpsw bench's plate take mult=; the drawn CDAC extracts unit by unit; Cc and the vcm
+       decaps are single MIMs
+     - cdac bench at tt, 10 fixed-seed samples (2026-12-26): before (13e6400, MF=16 m=16) mid-scale
+       DNL -0.78 to +0.51 LSB (sd 0.43), LSB side -0.33 to +0.20 %, w8 sd 0.235 LSB, w7 0.156, w5
+       0.072, w4 0.031; after (each unit its own instance, schematic) DNL -0.20 to +0.21 LSB (sd
+       0.13), LSB side -0.24 to +0.04 %, w8 sd 0.076, w7 0.101, w5 0.038, w4 0.019. The model takes
+       each half's weights; enob_mismatch at least 9.61 over its 10 samples (CI); ``make mismatch-100`` (ff_hot, 2026-12-26):
+       least 9.598 (sample 16), median 9.717
+     - met
+   * - DR18
+     - the trim step is a fixed share of the pair; shrinking the pair to cut kickback raises the step
+       and moves the slices into another width bin; half the step at ff_hot is already 0.975 mV
+     - medium
+     - for the comparator's redesign: keep the pair's and the slices' geometry, cut the kick at the
+       slices' gates and the tail's clock edge, or a neutralising pair; HS to half a step
+     - not run: the comparator is not changed here
+     - open (pending: trim_nearest_code, kickback_ends)
+   * - DR19
+     - a calibration at power-up has no event but RST_N; a VCM boost driven by the controller would
+       take the 32nd bit of d_cosim's output vector
+     - high
+     - the VCM boost decoded in the vcm cell from PD low, ST high, SAMP low and HS low (true only in
+       the controller's wait), no new controller output (the vector stays at 31 bits); the
+       calibration sequence is not built yet
+     - wake 4.184 us at every corner (was 5.059); dc, first and power unchanged; pd_current 0.441 uA at ff_hot, the boost's decoder off asleep (CI); first bench at ss_cold, code 700: the boost on 0.56 us, VCM within 0.1 mV of its level before the trim (2026-12-26)
+     - met for the boost; calibration not built
+   * - DR20
+     - at the top of the range at ff_hot the codes after the first are still 1 LSB low, and the first
+       2 LSB low
+     - medium
+     - for the comparator's redesign (kickback at its source); R6.4 finds one cause of the first
+       code's error in the trim's last reset
+     - first bench at ff_hot (CI): 1019 for 1021, 3 for 2; dc at ff_hot level 8: 1001 for 1002; the agree bench's transistor run, whose frames come after a first, reads 1002 at level 8
+     - open (pending: kickback_ends, first_track_reset)
+   * - R6.1
+     - the boost turned off on the edge of the trim's first trial: letting go of its 37 uA lifted
+       VREFBUF 36 mV (ss_cold) and 46 mV (ff_hot) and VCM 17-22 mV, so the first comparison saw the
+       recovery (VREFBUF 3.2 mV high at its CLKC at ss_cold, the top plates 0.22 mV apart against
+       0.04 at the other ten comparisons)
+     - medium
+     - HS, from which the boost is decoded, rises a cycle before the first trial; WAIT 10 (R6.2), so
+       that the boost is on for 9 cycles and lets go two cycles before the first CLKC
+     - reviewer's first bench at ss_cold and ff_hot, code 700, probes on VREFBUF, VCM, TOP_P, TOP_N,
+       CLKC, and a copy with HS a cycle early (2026-12-26); after the fix, first bench at ss_cold,
+       code 700: VREFBUF 1.20004 V and 0.006 mV between the top plates at the first CLKC, code right
+       at ss_cold and ff_hot; logic_bench 0 failures with the bench's HS timing moved with it
+     - met
+   * - R6.2
+     - WAIT 8 left VREFBUF 48 ns and VCM 5 ns of margin at ss_cold before the trim (VREFBUF within
+       1 mV 452 ns after PD falls; the boost's PMOS sources from VREFBUF, so VCM settles after it,
+       within 0.1 mV at 495 ns; the trim at 500 ns), shown matched only
+     - medium
+     - WAIT 10 (4.19 us to the first code): VREFBUF about 0.2 us past its settling at the first
+       comparison; a wake with mismatch samples at ss_cold is still a design run only
+     - first bench at ss_cold (reviewer, 2026-12-26); wake row 4.184 us in the clean-clone CI
+     - met matched; with mismatch listed (pending: wake_mismatch)
+   * - R6.3
+     - through the trim, the comparator's kicks at each CLKC edge set VCM more than its divider
+       (it walks 24 mV at ss_cold and 96 mV at ff_hot over the eleven decisions), and at ff_hot the
+       top plates sit 0.44 mV apart at every decision (VREFBUF still ringing from the last CLKC fall,
+       while only TOP_N has plates on VREF): 0.23 of the 1.95 mV step taken as offset
+     - medium
+     - older than the boost (HS is high through the trim, so the boost is off there before and after
+       the change); for the comparator's redesign: less kick at the source, or more time between a
+       reset and the next CLKC. Keeping the boost on through the trim (decode without HS) was
+       suggested; the plan keeps it off before the trim
+     - first bench at ss_cold, ff_hot, code 700 and 1002 (reviewer, 2026-12-26)
+     - open (pending: trim_vref_kick)
+   * - R6.4
+     - the trim's last CLKC falls half a cycle into the first track, and its reset kick drops VCM
+       183 mV at ff_hot (50 mV at ss_cold): the first frame samples VCM at 0.50 V at ff_hot, and the
+       first codes read 1019 for 1021, 1001 for 1002 and 3 for 2 there
+     - medium
+     - three more cycles (ST high, SAMP low) between the trim's last decision and the first track
+       gave every one of those codes right in a copy, with the boost on or off through them, so the
+       timing makes the error, not the boost; the design mends the kick at the comparator, not in
+       the logic, in its next step
+     - reviewer's first bench at ff_hot (codes 1002, 2, 1021) and ss_cold (1021, 2), three copies,
+       and the wake bench at ff_hot (1001, 1002, 1001) (2026-12-26)
+     - open (pending: first_track_reset, kickback_ends)
+   * - R6.5
+     - the documents did not match the changed plan: the results still gave the wake of WAIT 24; the
+       RTL said WAIT was set from the wake run, which does not bound it (DR6); the vcm notes gave M1
+       a 10 mV drop where VCM sits 14-15 mV below VREFBUF/2, called the boosted VCM "at VREFBUF/2",
+       and said VCM follows VREFBUF at once, which fails during the wake's ramp
+     - low
+     - the README and datasheet take the new CI run; the RTL comment names VREFBUF's and VCM's
+       settling; the vcm notes give the measured figures
+     - reading of the changed files
      - met
 
 Crossings

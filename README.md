@@ -21,65 +21,87 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 1a4c700 (`.ci/run` under `time`, empty HOME, 8 cores,
-2026-12-26): `signoff run signoff/gyrosar.toml` SIGNOFF PASS in 1,429 s, `signoff run
-signoff/core.toml` SIGNOFF PASS; 120 passed, 0 failed; 24.1 minutes and 170.2 CPU-minutes (user
-10,053 s, system 163 s). Worst over the corners and points each row runs at, unless a corner is
-named. Source: "extracted" is the drawn bias and ota2 (layout/core.tcl, extracted by Magic,
-capacitance only) with every other cell on its schematic; "schematic" is the xschem netlists with
-their estimated wire loads; "whole" is spice/gyrosar.spice, which holds bias and ota2 as drawn and
-the rest as schematics; "model" is model/gyrosar_model.sv with its parameters from block runs at the
-same corner (the CDAC and comparator on their schematics, refsettle with the drawn core).
+Figures from the clean-clone CI run of commit 7104acd (`.ci/run` under `time`, empty HOME, 8 cores,
+2026-12-26): `signoff run` SIGNOFF PASS for signoff/gyrosar.toml (827 s), signoff/core.toml and
+signoff/cdac.toml; 143 passed, 0 failed; 14.4 minutes and 99.8 CPU-minutes (user 5,913 s, system
+78 s). Worst over the corners and points each row runs at, unless a corner is named. Source:
+"extracted" is a drawn cell (bias and ota2 by layout/core.tcl, one CDAC half by layout/cdac.tcl,
+extracted by Magic, capacitance only) with every other cell on its schematic; "schematic" is the
+xschem netlists with their estimated wire loads; "whole" is spice/gyrosar.spice, which holds bias,
+ota2 and both CDAC halves as drawn and the rest as schematics; "model" is model/gyrosar_model.sv
+with its parameters from block runs at the same corner (the CDAC drawn, the comparator on its
+schematic, refsettle with the drawn cells).
 
 | row | limit | figure | corner | source | bench |
 |---|---|---|---|---|---|
-| buf_pm | >= 50 deg | 51.11 deg (57.33 tt, 66.17 ss_cold) | ff_hot, 5 pF, Rz x0.8 (1-5 pF, Rz x0.8/1.0/1.2, every corner) | extracted | bufloop |
-| bias_start | <= 1.0 us | 0.048 us (0.038 tt, 0.039 ff_hot) | ss_cold | extracted | startup |
-| comp_offset | <= 1.5 mV | 1.020 mV (ss_cold 1.062, ff_hot 1.304: own rows below) | tt, 30 mismatch samples | schematic (comp) | trim |
-| comp_offset_raw | stretch, sigma | 2.617 mV | tt, 30 samples | schematic (comp) | trim |
-| wake | <= 6.0 us | 5.059 us | every corner | whole | wake |
+| buf_pm | >= 50 deg | 51.11 deg | ff_hot, 5 pF, Rz x0.8 (1-5 pF, Rz x0.8/1.0/1.2, every corner) | extracted | bufloop |
+| bias_start | <= 1.0 us | 0.048 us (0.039 tt, 0.038 ff_hot) | ss_cold | extracted | startup |
+| comp_offset | <= 1.5 mV | 1.020 mV (ss_cold 1.060, ff_hot 1.301: own rows below) | tt, 30 mismatch samples | schematic (comp) | trim |
+| comp_offset_raw | stretch, sigma | 2.615 mV | tt, 30 samples | schematic (comp) | trim |
+| wake | <= 6.0 us | 4.184 us | every corner | whole | wake |
 | dc_codes_typ | <= 2 LSB | 0 LSB at all eight levels | tt, eight levels | whole | dc |
 | dc_codes | <= 2 LSB | 1 LSB (ff_hot level 8: 1001 for 1002; 0 at the other 23) | every corner, eight levels | whole | dc |
-| power | <= 400 uW | 201.9 uW | tt | whole | power |
-| pd_current | <= 1.0 uA | 0.440 uA | ff_hot at 85 C, 1.9 V | whole | pd |
+| power | <= 400 uW | 202.7 uW | tt | whole | power |
+| pd_current | <= 1.0 uA | 0.441 uA | ff_hot at 85 C, 1.9 V | whole | pd |
 | dc_first (own) | <= 2 LSB | 2 LSB (ff_hot code 1021: 1019; ff_hot code 2: 3; 0 at the other 10) | every corner, codes 2, 444, 700, 1021 | whole | first |
-| dc_mismatch (own) | <= 2 LSB | 1 LSB (sample 3: 64 for 65, 1003 for 1002; trim codes 16, 16, 15, 16) | tt, levels 1 and 8, 4 mismatch samples | whole | dc |
-| comp_offset_ss, comp_offset_ff (own) | <= 1.5 mV | 1.062 mV, 1.304 mV | ss_cold, ff_hot, 10 mismatch samples each | schematic (comp) | trim |
-| refsettle_err (own) | <= 0.25 LSB | 0.026 LSB (0.009 tt, 0.009 ff_hot) | ss_cold | extracted bias, ota2 with the rest on schematics | refsettle |
+| dc_mismatch (own) | <= 2 LSB | 1 LSB (sample 3: 64 for 65, 1003 for 1002) | tt, levels 1 and 8, 4 mismatch samples | whole | dc |
+| comp_offset_ss, comp_offset_ff (own) | <= 1.5 mV | 1.060 mV, 1.301 mV | ss_cold, ff_hot, 10 mismatch samples each | schematic (comp) | trim |
+| refsettle_err (own) | <= 0.25 LSB | 0.025 LSB (0.009 tt) | ss_cold | extracted bias, ota2, CDAC with the rest on schematics | refsettle |
+| enob_mismatch (own) | >= 8.8 bit | 9.61 bit (greatest 9.74) | ff_hot, 10 CDAC mismatch samples | model on each sample's extracted halves | mismatch |
 | core_pm (signoff/core.toml) | >= 50 deg | 51.11 deg | ff_hot, 5 pF, Rz x0.8 | extracted | bufloop |
-| enob | >= 8.8 bit | 9.72 bit (9.79 tt, 9.81 ss_cold) | ff_hot (worst corner), -1 dBFS at 61.157 kHz, 4096 points | model | model |
-| enob_stretch | 9.3 bit, stretch | 9.72 bit: met (a stretch row gates nothing) | ff_hot | model | model |
-| model_agree | <= 1 LSB | 0 LSB: the same eight codes as the transistors at each corner | every corner, the eight levels | model against whole | model |
-| logic_bench | 0 failures | 0 failures (148 frames, 85 searches, 23 vote patterns, 16 noisy searches, the mode changes) | no corner (Icarus) | RTL and model | logic |
-| logic_reset | 0 unknown output bits | 0 of 41 output bits | no corner (Icarus) | RTL | logic |
-| flow_violations | 0 | 0 (router 0, antenna 0) | slow and fast Liberty | stock flow, routed | flow |
-| flow_setup, flow_hold | >= 0 ns | 15.64 ns, 0.107 ns | worst of ss_n40C_1v60 and ff_100C_1v95, 5 % derate | stock flow, routed | flow |
+| cdac_dnl_mid (signoff/cdac.toml) | within +-0.5 LSB | -0.113 LSB (-0.039 at its best corner) | ss_cold | extracted | cdac |
+| enob | >= 8.8 bit | 9.73 bit (9.78 tt, 9.79 ss_cold) | ff_hot (worst corner), -1 dBFS at 61.157 kHz, 4096 points | model | model |
+| enob_stretch | 9.3 bit, stretch | 9.73 bit: met (a stretch row gates nothing) | ff_hot | model | model |
+| model_agree | <= 1 LSB | 0 LSB: the same eight codes as the transistors at each corner (65, 194, 324, 456, 592, 736, 853, 1002) | every corner, the eight levels | model against whole | agree |
+| logic_bench | 0 failures | 0 failures | no corner (Icarus) | RTL and model | logic |
+| logic_reset | 0 unknown output bits | 0 | no corner (Icarus) | RTL | logic |
+| flow_violations | 0 | 0 | slow and fast Liberty | stock flow, routed | flow |
+| flow_setup, flow_hold | >= 0 ns | 15.66 ns, 0.113 ns | worst of ss_n40C_1v60 and ff_100C_1v95, 5 % derate | stock flow, routed | flow |
 
-The sign-off's own checks of the drawn core (signoff/core.toml): zero DRC errors in KLayout and
-Magic, LVS match for bias (18 devices) and ota2 (35 devices), the planted layout fault caught.
-Four planted faults, each a patch on a copy (tests/faults/), are caught: the Rz strip drawn short
-(buf_pm, core_pm), the VREFBUF decap written m=20 (refsettle_err), the CDAC's bridge drawn as a
-plain unit (enob, through the model: 8.67 bit at ff_hot, 8.76 tt, 8.83 ss_cold), and the controller's last T+1 vote counted from
-two votes of three (logic_bench: 579 failures).
+The sign-off's own checks of the drawn cells (signoff/core.toml, signoff/cdac.toml): zero DRC
+errors in KLayout and Magic, LVS match for bias, ota2 and the CDAC half (112 devices, the units
+one by one), the planted layout fault caught. Four planted faults, each a patch on a copy
+(tests/faults/), are caught (same run): the Rz strip drawn short (buf_pm: 32.6 deg at ff_hot, 5 pF,
+Rz x0.8; core_pm), the VREFBUF decap written m=20 (refsettle_err: 4.81 LSB at ss_cold), the
+CDAC's bridge drawn as a plain unit in layout/cdac.tcl (enob, through the model: 8.56 bit at
+ff_hot, every corner under 8.8), and the controller's last T+1 vote counted from two votes of three
+(logic_bench: 579 failures).
 
-The model's parameters at each corner (model bench, the same run), the datasheet's curves and the
-model's INL and DNL (`make model-linearity`) are in doc/datasheet.md.
-
-The model's parameters, read by the model bench from its block runs at each corner (same run):
+The model's parameters, read by the model bench from its block runs at each corner (same run; with
+no mismatch the two halves read alike, and the table gives one):
 
 | parameter | tt | ss_cold | ff_hot | block run |
 |---|---|---|---|---|
-| unit capacitor Cu | 34.45 fF | 40.18 fF | 29.27 fF | model_cdac (AC currents) |
-| bridge CB | 36.47 fF (1.059 Cu) | 42.49 fF (1.057 Cu) | 31.03 fF (1.060 Cu) | model_cdac |
-| TOP to ground | 91.3 fF | 96.6 fF | 87.1 fF | model_cdac |
+| unit capacitor Cu | 36.52 fF | 42.26 fF | 31.34 fF | model_cdac (AC currents, the drawn halves) |
+| bridge CB | 38.86 fF (1.064 Cu) | 44.93 fF (1.063 Cu) | 33.38 fF (1.065 Cu) | model_cdac |
+| TOP to ground | 84.7 fF | 90.0 fF | 80.5 fF | model_cdac |
 | comparator noise (estimate) | 0.147 mV rms | 0.103 mV rms | 0.189 mV rms | model_tint (0.28 + 0.17 / 0.41 + 0.20 / 0.24 + 0.19 ns in its two phases), model_noise (.noise, eight held states) |
-| comparator trim step, HS shift | 1.68, -1.05 mV | 1.44, -0.86 mV | 1.95, -1.16 mV | thr_15/16/17/16_hs (bisection) |
-| threshold at TRIM 16 | 0.027 mV | -0.019 mV | -0.016 mV | thr_16 |
-| VREFBUF offset, error after the MSB step | -0.22 mV, -0.015 mV | -0.04 mV, +0.060 mV | +0.10 mV, -0.020 mV | refsettle |
-| SNDR, SFDR | 60.7, 82.7 dB | 60.8, 82.1 dB | 60.3, 81.5 dB | model, 4096 points |
-| INL, DNL (histogram, 16 a code) | 0.19, 0.25 LSB | 0.24, 0.19 LSB | 0.31, 0.38 LSB | `make model-linearity` on the same run's parameters |
+| comparator trim step, HS shift | 1.67, -0.98 mV | 1.44, -0.85 mV | 1.95, -1.16 mV | thr_15/16/17/16_hs (bisection) |
+| threshold at TRIM 16 | -0.025 mV | -0.029 mV | -0.018 mV | thr_16 |
+| VREFBUF offset, error after the MSB step | -0.22 mV, +0.000 mV | -0.04 mV, +0.036 mV | +0.10 mV, -0.029 mV | refsettle |
+| SNDR, SFDR | 60.7, 80.7 dB | 60.7, 80.5 dB | 60.3, 78.5 dB | model, 4096 points |
+| INL, DNL (histogram, 16 a code) | 0.33, 0.25 LSB | 0.25, 0.19 LSB | 0.33, 0.31 LSB | benches/linearity.py on the same run's parameters |
 
+The datasheet's curves are in doc/datasheet.md. The CDAC's mismatch over 100 fixed-seed samples at
+ff_hot (`make mismatch-100`, 2026-12-26, on the tree of commit 67da695, whose CDAC, comparator and
+model are those of 7104acd): least ENOB 9.60 (sample 16), median 9.72.
 
+### Sign-off cost
+
+The cost of `.ci/run` is counted in run-equivalents: its CPU time over that of one frozen reference
+run, the dc bench at tt, level 5 of commit 13e6400 run alone, on the same machine. This machine's
+speed drifts by up to a third within an hour (the reference took 100.5, 114.9, 122.3, 79.2 and
+83.5 CPU-s at 03:34, 05:19, 05:36, 05:50 and 06:08 on 2026-12-26), so the reference is run just
+before and just after the CI run it is set against. The run above: 5,991 CPU-s over 81.3 (79.2 and
+83.5), 73.7 run-equivalents; the one before it (commit 80bbedd, the agree bench's levels 6-8 not
+yet the dc bench's): 6,494 CPU-s over 118.6 (114.9 and 122.3), 54.8. The clean-clone CI of
+13e6400 and of 7104acd run side by side, so that both met the same machine (2026-12-26, 06:10 to
+06:55, each with an empty HOME; 13e6400 with the lock's present limits file copied in, so that its
+model_agree found no agree bench and failed, all else as it was): 11,061 and 7,957 CPU-s, 28 % fewer.
+The bound is 50 run-equivalents, 40 % under the 84 of commit 13e6400; it is not met (listed:
+ci_cost). CI prints each whole-circuit run's own
+CPU time (benches/runcpu.py, the decks' last line): a dc run 52-83 CPU-s, wake 163-179, the agree
+bench's one transient of eight levels 262-268, pd 26-28.
 
 ## What it needs
 

@@ -56,20 +56,21 @@ CLK edges of a frame are numbered 0..31 from the frame's start; "k.5" is the fal
 
 ![wake](wake.png)
 
-*The wake bench at ss_cold: WAKE rises at 0.15 us, the first VALID comes 5.06 us later with its
+*The wake bench at ss_cold: WAKE rises at 0.15 us, the first VALID comes 4.18 us later with its
 code right; WAKE drops in the middle of a frame, the converter sleeps for 2 us and wakes again.
-Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/wake/ss_cold.*
+Run: the clean-clone CI of commit 7104acd (2026-12-26), build/signoff/gyrosar/spec/wake/ss_cold.*
 
 ## Specification
 
 Each figure is the worst over the corners and points that its row runs at, from the run named. A
 "whole" figure is the converter on transistors with the controller in the loop (spice/gyrosar.spice),
-the bias and the buffer as drawn and extracted (capacitance only) and the other cells as schematics
-with estimated wire loads; "extracted" is the drawn core; "schematic" a cell alone on its schematic;
-"model" the real-number model with its parameters from block runs at the same corner.
+the bias, the buffer and both CDAC halves as drawn and extracted (capacitance only) and the other
+cells as schematics with estimated wire loads; "extracted" is a drawn cell; "schematic" a cell alone
+on its schematic; "model" the real-number model with its parameters from block runs at the same
+corner.
 
-All from the clean-clone CI run of commit 1a4c700 (`signoff run signoff/gyrosar.toml` and
-`signoff run signoff/core.toml`, 2026-12-26); both gave SIGNOFF PASS.
+All from the clean-clone CI run of commit 7104acd (`signoff run` of signoff/gyrosar.toml,
+signoff/core.toml and signoff/cdac.toml, 2026-12-26); each gave SIGNOFF PASS.
 
 | figure | limit | value | corner | source |
 |---|---|---|---|---|
@@ -77,23 +78,25 @@ All from the clean-clone CI run of commit 1a4c700 (`signoff run signoff/gyrosar.
 | bias start-up | <= 1.0 us | 0.048 us | ss_cold | extracted |
 | comparator offset after trim, 30 mismatch samples | <= 1.5 mV | 1.02 mV (ss_cold 1.06, ff_hot 1.30, 10 samples each) | tt | schematic |
 | comparator offset before trim, sigma | reported | 2.62 mV | tt | schematic |
-| wake to first valid code, trim included | <= 6.0 us | 5.06 us | every corner | whole |
+| wake to first valid code, trim included | <= 6.0 us | 4.18 us | every corner | whole |
 | code error at eight DC levels | <= 2 LSB | 0 at tt; 1 at ff_hot level 8 | every corner | whole |
 | first code after a wake at codes 2, 444, 700, 1021 | <= 2 LSB | 2 (ff_hot, 1021 reads 1019) | every corner | whole |
 | code error with mismatch, levels 1 and 8, 4 samples | <= 2 LSB | 1 | tt | whole |
-| analog supply power at 500 kS/s | <= 400 uW | 202 uW | tt, 1.8 V | whole |
+| analog supply power at 500 kS/s | <= 400 uW | 203 uW | tt, 1.8 V | whole |
 | power-down current | <= 1.0 uA | 0.44 uA | ff_hot at 85 C, 1.9 V | whole |
-| VREFBUF error 125 ns after the worst steps | <= 0.25 LSB | 0.026 LSB | ss_cold | extracted core, the rest schematic |
-| ENOB, -1 dBFS at 61.157 kHz | >= 8.8 bit | 9.72 bit (9.79 tt, 9.81 ss_cold) | ff_hot | model |
-| ENOB stretch | 9.3 bit | 9.72 bit | ff_hot | model |
-| SNDR, SFDR | - | 60.3 dB, 81.5 dB | ff_hot | model |
+| VREFBUF error 125 ns after the worst steps | <= 0.25 LSB | 0.025 LSB | ss_cold | extracted bias, ota2 and CDAC, the rest schematic |
+| ENOB, -1 dBFS at 61.157 kHz | >= 8.8 bit | 9.73 bit (9.78 tt, 9.79 ss_cold) | ff_hot | model |
+| ENOB with the CDAC's mismatch, 10 fixed-seed samples | >= 8.8 bit | 9.61 bit (least; greatest 9.74) | ff_hot | model on each sample's extracted halves |
+| ENOB stretch | 9.3 bit | 9.73 bit | ff_hot | model |
+| SNDR, SFDR | - | 60.3 dB, 78.5 dB | ff_hot | model |
 | model codes against transistor codes, eight levels | <= 1 LSB | 0 LSB | every corner | model, whole |
-| INL, DNL over codes 1-1022 | - | 0.31 LSB, 0.38 LSB (histogram, 16 conversions a code) | ff_hot | model |
+| INL, DNL over codes 1-1022 | - | 0.33 LSB, 0.31 LSB (histogram, 16 conversions a code) | ff_hot | model |
 | comparator noise, input-referred (estimate) | - | 0.19 mV rms (0.15 tt, 0.10 ss_cold) | ff_hot | schematic, .noise |
+| mid-scale DNL of one drawn CDAC half, no mismatch | within +-0.5 LSB | -0.11 LSB | ss_cold | extracted (signoff/cdac.toml) |
 | controller's self-checking bench | 0 failures | 0 | - | RTL with the model |
 | output bits unknown after reset | 0 | 0 | - | RTL |
 | controller after the stock flow: routing, DRC and antenna violations | 0 | 0 | slow and fast Liberty | routed |
-| setup, hold slack with a 5 % derate | >= 0 ns | 15.64 ns, 0.107 ns | worst of ss_n40C_1v60 and ff_100C_1v95 | routed |
+| setup, hold slack with a 5 % derate | >= 0 ns | 15.66 ns, 0.113 ns | worst of ss_n40C_1v60 and ff_100C_1v95 | routed |
 
 The controller's routed area: a 112.9 um square die (`make flow`).
 
@@ -109,30 +112,46 @@ doc/plots.py makes them (`make plots`) from the runs named under each.
 ![loop gain](loopgain.png)
 
 *Loop gain of the reference buffer (bias and ota2 as drawn and extracted) at tt with Rz nominal,
-at 1 and 5 pF. Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/bufloop.*
+at 1 and 5 pF. Run: the clean-clone CI of commit 7104acd (2026-12-26), build/signoff/gyrosar/spec/bufloop.*
 
 ![phase margin](pm.png)
 
 *Phase margin over the load (1 to 5 pF) and Rz (x0.8, x1.0, x1.2) at each corner; the limit is 50
-deg. Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/bufloop.*
+deg. Run: the clean-clone CI of commit 7104acd (2026-12-26), build/signoff/gyrosar/spec/bufloop.*
 
 ### Dynamic performance (model)
 
 ![spectrum](spectrum.png)
 
 *The model's spectrum at its worst corner: 4096 codes of a -1 dBFS tone at 61.157 kHz, no window.
-Run: the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/model/ff_hot.*
+Run: the clean-clone CI of commit 7104acd (2026-12-26), build/signoff/gyrosar/spec/model/ff_hot.*
 
 ![INL and DNL](linearity.png)
 
 *INL and DNL of the model over codes 1 to 1022 at each corner, from a ramp with 16 conversions a
-code (the histogram's own scatter is about 1/4 LSB in DNL). Run: `make model-linearity` on the parameters of the clean-clone CI of commit 1a4c700 (2026-12-26), build/signoff/gyrosar/spec/model/*.*
+code (the histogram's own scatter is about 1/4 LSB in DNL). Run: benches/linearity.py (what `make model-linearity` runs) on the parameters of the clean-clone CI of commit 7104acd (2026-12-26), build/signoff/gyrosar/spec/model/*.*
 
-### Layout of the reference core
+### The CDAC's mismatch (model)
+
+![mismatch](mismatch.png)
+
+*The model's ENOB over 100 fixed-seed mismatch samples of both CDAC halves at ff_hot, the corner
+where ENOB is worst, each unit drawing its own mismatch: least 9.60 (sample 16), median 9.72. Run:
+`make mismatch-100` (2026-12-26, build/mismatch-100), on the tree of commit 67da695, whose CDAC,
+comparator and model are those of the release. Sign-off's own row, enob_mismatch, runs 10 of these
+samples in CI.*
+
+### Layout
 
 ![bias](bias.png) ![ota2](ota2.png)
 
 *bias (left) and ota2 (right) as drawn by layout/core.tcl (`make layout-png`).*
+
+![cdac](cdac.png)
+
+*One CDAC half as drawn by layout/cdac.tcl: the MSB side's 32 units (left block) and the LSB side's
+(right block), each common-centroid in 4 rows of 8, the bridge at the top of the column between
+them, a ring of 47 dummy units, the bottom-plate buses below.*
 
 ## The model
 
@@ -141,9 +160,10 @@ controller's own RTL (rtl/sar_ctrl.sv) in Icarus. You can use it to simulate you
 converter in it. It holds:
 
 - bottom-plate sampling at ST's fall, with the kT/C noise of each top plate and of each node L;
-- the split CDAC of each half from its capacitances: each bit's C_k, the bridge CB, and the
-  parasitics of TOP and L to ground, measured at the corner by AC currents in the cdac, its
-  switches and the comparator's inputs (benches/model_cdac.sp);
+- the split CDAC of each half from its own capacitances: each bit's C_k, the bridge CB, and the
+  parasitics of TOP and L to ground, measured at the corner by AC currents in one instance of both
+  drawn, extracted halves with their switches and the comparator's inputs (benches/model_cdac.sp),
+  so that a mismatch sample's draw reaches the model;
 - VREFBUF as VREFIN plus the buffer's offset, with an error at each decision proportional to the
   charge that the code edge before it draws, scaled from the refsettle run's MSB step;
 - the comparator: its threshold at trim code 16, its trim step and HS's shift from three
@@ -155,23 +175,26 @@ converter in it. It holds:
 
 It leaves out the comparator's kickback, the switches' charge injection and L's dip at each track
 start. Its codes equal the transistors' at the eight DC levels at each corner (model_agree, limit
-1 LSB); at the first code after a wake at code 1021 at ff_hot it reads 1021 where the transistors
-read 1019.
+1 LSB, the agree bench); at the first code after a wake at code 1021 at ff_hot it reads 1021 where
+the transistors read 1019.
 
 ## Using it
 
 - Drive each input through about 500 ohm or less: the track lasts 94 ns and the sampling network
   is about 1.1 pF a side.
 - Hold RZT at 00. The other settings are for characterisation.
-- Give it at least one frame after WAKE rises before you use a code: the first VALID comes 5.06 us
-  after WAKE with a correct code.
+- Give it at least one frame after WAKE rises before you use a code: the first VALID comes 4.19 us
+  after WAKE (67 cycles) with a correct code. During the first 9 cycles of the wait its VCM divider
+  is boosted and draws 37 uA from the reference buffer, not from VREFIN.
 - RST_N is asynchronous: release it with CLK running; the converter then sleeps until WAKE.
 
 ## What this release leaves open
 
 Listed in signoff/pending, each with its figure: the model's missing kickback (at ff_hot the
 first code at 1021 reads 1019 on transistors, 1021 in the model); the first code at ff_hot 2 LSB
-off at code 1021, where 1 LSB is aimed at; node L's dip below VSSA for about a nanosecond at each
-track start; the trim's residual of 1.30 mV at ff_hot against a 1.0 mV budget; and review checks
-not yet run (the wake with mismatch, a WAIT cut short that shows a later wake, the VREFBUF node's
-capacitance range, the release of L before the plates move).
+off at code 1021, where 1 LSB is aimed at, with the trim's last comparator reset falling in the
+first track; the comparator's kicks on VCM and VREFBUF through the trim; node L's dip below VSSA
+for about a nanosecond at each track start; the trim's residual of 1.30 mV at ff_hot against a
+1.0 mV budget; review checks not yet run (the wake with mismatch, a WAIT cut short that shows a
+later wake, the VREFBUF node's capacitance range, the release of L before the plates move); and
+the sign-off's cost, above the bound set for it. The CDAC mismatch calibration is a later release.

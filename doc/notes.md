@@ -276,6 +276,39 @@ named.
    160.4 CPU-minutes (the faults check 310 s); of 1a4c700, with the comparator's two-phase noise
    runs: 24.1 minutes, 170.2 CPU-minutes (the faults check 334 s).
 
+3. **The sign-off of the specification's build (13e6400) cost about 84 run-equivalents**, and every
+   cell drawn adds to each whole-circuit run. Steps, each with a run that gives the same codes
+   before and after (2026-12-26):
+   - The model's transistor run moved to its own bench, agree, so that the bridge fault reruns the
+     model's block runs alone; then one transient of the eight levels a corner in place of two of
+     four (two side by side took 17 % more CPU). agree at the three corners: 0 LSB, the same codes.
+   - WAIT 24 to 10 cycles, with VCM boosted through the wait (vcm cell, DR19): dc at tt, level 5,
+     code 592 either way, 99.0 and 93.9 CPU-s side by side (WAIT 8 then): only 5 %, as the wait is
+     the cheapest stretch of a run (the same step density, fewer Newton iterations). Every
+     whole-circuit run is 1 us shorter, and the wake row 4.184 us.
+   - Steps up to 2 ns in the whole-circuit decks, which stop just past their last VALID: the same
+     codes for two thirds of the CPU (gyrosar_tb.inc names the runs). Profiled (perf, dc at tt): 85 %
+     in ngspice's device evaluation and 9 % in libm's exp and log (BSIM4); d_cosim and Icarus do not
+     show.
+   - pd: 3 us of transient, averaged from 2 to 3 us, steps up to 2 ns: 0.441 uA at ff_hot in CI
+     against 0.440 before; 24-31 CPU-s a run in CI against 62 for the 4 us run (ff_hot).
+   - The trim decks with device bypass: 21 to 13.4 CPU-s a sample, thresholds within the
+     bisection's bracket, the same codes (trim_raw.sp names the runs).
+   - The model's CDAC run in one instance of dac2 (17 AC readings by alterparam and reset) in place
+     of twelve copies, which also keeps a mismatch sample's one draw.
+   Tried and not taken: device bypass in the whole-circuit decks (another 28 % at tt) moved the first
+   code at ff_hot, code 2, from 3 to 4: ngspice skips a device whose terminals moved less than
+   reltol x V + vntol, about 0.6 mV at the comparator's gates, more than the 0.23 mV that it must
+   decide; steps up to 4 ns (3 %, inside the machine's drift); trtol = 10, method = gear and chgtol
+   = 1e-14 (51.5 / 52.2 / 62.4 / 50.8 CPU-s against 51.5, dc at tt). Clean-clone CI (empty HOME, 8
+   cores): 80bbedd 6,494 CPU-s, 16.0 min, 54.8 run-equivalents (reference 114.9 and 122.3 CPU-s,
+   run before and after it); 7104acd 5,991 CPU-s, 14.4 min, 73.7 run-equivalents (reference 79.2 and
+   83.5). This machine's speed drifts by up to a third within an hour, the lone reference run more
+   than CI's eight side by side, so the figure moves with the hour. The clean-clone CI of 13e6400
+   and of 7104acd run side by side, each meeting the same machine: 11,061 and 7,957 CPU-s, 28 %
+   fewer, where 40 % is the bound (listed: ci_cost). Whole-circuit runs are about two thirds of
+   CI's CPU (54 runs, 65 % in the run of 7104acd), each one that a row asks for.
+
 ## Model bench
 
 1. **The comparator's noise estimate from one operating point spread 5 to 1 between corners**
