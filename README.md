@@ -121,6 +121,7 @@ bench's one transient of eight levels 262-268, pd 26-28.
                   mismatch samples): a 4.45 us transient a level, nproc of them side by side. It
                   says first how long that should take on your machine, prints a line each minute
                   while it runs, each code as its run ends, and at the end how long it took
+                  (a clean clone on 8 cores, 2026-12-26: 62 s, every code right)
     make test     the tests of the project's measurement scripts, the build, `signoff run` on each
                   configuration in signoff/, the pending list, the CPU time (.ci/run calls this)
 
