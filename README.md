@@ -24,7 +24,8 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 Figures from the clean-clone CI run of commit 7104acd (`.ci/run` under `time`, empty HOME, 8 cores,
 2026-12-26): `signoff run` SIGNOFF PASS for signoff/gyrosar.toml (827 s), signoff/core.toml and
 signoff/cdac.toml; 143 passed, 0 failed; 14.4 minutes and 99.8 CPU-minutes (user 5,913 s, system
-78 s). Worst over the corners and points each row runs at, unless a corner is named. Source:
+78 s). The clean-clone CI of d9eaee2, whose changes after 7104acd are documents only, gave every
+figure below the same (143 passed, 0 failed, 14.0 minutes, 5,845 CPU-s). Worst over the corners and points each row runs at, unless a corner is named. Source:
 "extracted" is a drawn cell (bias and ota2 by layout/core.tcl, one CDAC half by layout/cdac.tcl,
 extracted by Magic, capacitance only) with every other cell on its schematic; "schematic" is the
 xschem netlists with their estimated wire loads; "whole" is spice/gyrosar.spice, which holds bias,
@@ -93,13 +94,13 @@ run, the dc bench at tt, level 5 of commit 13e6400 run alone, on the same machin
 speed drifts by up to a third within an hour (the reference took 100.5, 114.9, 122.3, 79.2 and
 83.5 CPU-s at 03:34, 05:19, 05:36, 05:50 and 06:08 on 2026-12-26), so the reference is run just
 before and just after the CI run it is set against. The run above: 5,991 CPU-s over 81.3 (79.2 and
-83.5), 73.7 run-equivalents; the one before it (commit 80bbedd, the agree bench's levels 6-8 not
-yet the dc bench's): 6,494 CPU-s over 118.6 (114.9 and 122.3), 54.8. The clean-clone CI of
-13e6400 and of 7104acd run side by side, so that both met the same machine (2026-12-26, 06:10 to
-06:55, each with an empty HOME; 13e6400 with the lock's present limits file copied in, so that its
-model_agree found no agree bench and failed, all else as it was): 11,061 and 7,957 CPU-s, 28 % fewer.
-The bound is 50 run-equivalents, 40 % under the 84 of commit 13e6400; it is not met (listed:
-ci_cost). CI prints each whole-circuit run's own
+83.5), 73.7 run-equivalents; that of d9eaee2: 5,845 CPU-s over 80.0 (80.6 and 79.3), 73.1; the
+one before them (commit 80bbedd, the agree bench's levels 6-8 not yet the dc bench's): 6,494 CPU-s
+over 118.6 (114.9 and 122.3), 54.8. The clean-clone CI of 13e6400 and of 7104acd run side by side,
+so that both met the same machine (2026-12-26, 06:10 to 06:55, each with an empty HOME; 13e6400
+with the lock's present limits file copied in, so that its model_agree found no agree bench and
+failed, all else as it was): 11,061 and 7,957 CPU-s, 28 % fewer. The bound is 50 run-equivalents,
+40 % under the 84 of commit 13e6400; it is not met (listed: ci_cost). CI prints each whole-circuit run's own
 CPU time (benches/runcpu.py, the decks' last line): a dc run 52-83 CPU-s, wake 163-179, the agree
 bench's one transient of eight levels 262-268, pd 26-28.
 
