@@ -17,7 +17,7 @@ XHOME      := $(abspath $(BUILD)/xhome)
 # the main job: netlists, the controller, the drawn core, then the eight DC levels at tt
 all: netlists rtl layout levels
 
-# eight whole-circuit runs of 4.5 us, nominal only (--samples 0: dc_mismatch's samples are CI's);
+# eight whole-circuit runs of 5.9 us, nominal only (--samples 0: dc_mismatch's samples are CI's);
 # a run takes 1.5 to 3.5 CPU-minutes on the machines seen so far, nproc of them side by side
 levels: netlists rtl layout
 	@n=$$(nproc); w=$$(( (8 + n - 1) / n )); t0=$$(date +%s); \

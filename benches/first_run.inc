@@ -6,8 +6,8 @@
 save v(wake) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xdut.xa.lp) v(xdut.xa.ln) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xa.vrefbuf) v(vrefin)
-* to just past the first VALID (4.33 to 4.40 us); steps up to 2 ns (gyrosar_tb.inc says why)
-tran 0.5n 4.45u 0 2n
+* to just past the first VALID (5.78 to 5.85 us); steps up to 2 ns (gyrosar_tb.inc says why)
+tran 0.5n 5.9u 0 2n
 let tc = tcode
 echo "$&tc" > target.txt
 set wr_singlescale

@@ -82,14 +82,33 @@ def read_wait(path=SAR_CTRL):
     return int(found[0])
 
 
-def first_valid(wait):
+CYCLES_A_COMPARISON = 3      # the trim: ST, CLKC up, decision (rtl/sar_ctrl.sv, its phases tph)
+
+
+def read_trim(path=SAR_CTRL):
+    """The trim's cycles, as rtl/sar_ctrl.sv sets them: (NWARM + NSEARCH + NVOTE NROUND)
+    comparisons of CYCLES_A_COMPARISON cycles."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise ModelError(f"can't read {path}: {exc}") from None
+    n = {}
+    for name in ("NWARM", "NSEARCH", "NVOTE", "NROUND"):
+        found = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*([^\s,;/)]+)\s*;", text, re.M)
+        if len(found) != 1 or not re.fullmatch(r"\d+", found[0]) or int(found[0]) < (0 if name == "NWARM" else 1):
+            raise ModelError(f"{path}: {found} for 'localparam int {name} = N;', one whole number expected")
+        n[name] = int(found[0])
+    return CYCLES_A_COMPARISON * (n["NWARM"] + n["NSEARCH"] + n["NVOTE"] * n["NROUND"])
+
+
+def first_valid(wait, ntrim):
     """The clock edge of the first VALID after the benches' wake: two flops and PD's fall (3
-    cycles), WAIT, the trim (22) and one frame (32) after the last edge before WAKE."""
-    edge = math.floor((T_WAKE - T_EDGE0) / TCLK) + 3 + wait + 22 + 32
+    cycles), WAIT, the trim (ntrim) and one frame (32) after the last edge before WAKE."""
+    edge = math.floor((T_WAKE - T_EDGE0) / TCLK) + 3 + wait + ntrim + 32
     return T_EDGE0 + edge * TCLK
 
 
-T_FIRST_VALID = first_valid(read_wait())
+T_FIRST_VALID = first_valid(read_wait(), read_trim())
 
 
 def fill(template, fields):

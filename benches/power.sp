@@ -7,8 +7,8 @@
 
 .control
 save v(valid) i(vdda)
-* to just past the second VALID (6.33 us)
-tran 0.5n 6.45u 0 2n
+* to just past the second VALID (7.78 us)
+tran 0.5n 7.9u 0 2n
 meas tran tv1 when v(valid)=0.9 rise=1
 meas tran tv2 when v(valid)=0.9 rise=2
 meas tran iavg avg i(vdda) from=tv1 to=tv2

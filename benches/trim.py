@@ -25,7 +25,6 @@ CHECK = 0.1e-3          # two check decisions, at the threshold found + CHECK an
 TOL = 0.06e-3           # widest bracket accepted (lowest 1 minus highest 0, either sign)
 WIN_US = 0.01           # each move takes 10 ns (the decks' window)
 TSTEP, TMAX = "0.113n", "2n"
-CTL_TSTOP = 8e-6        # trim_ctrl: bound; the run stops after the last check (near 5.9 us)
 STROBE_BEFORE_FALL = 1e-9
 NGSPICE_TIMEOUT = 1800
 
@@ -190,16 +189,22 @@ def child_cpu():
     return r.ru_utime + r.ru_stime
 
 
+def stopped(text, what):
+    """A log of a run that must end on its stop condition, less the line with which the analysis
+    reports the stop right after it: a pause, or the time point that the stop cut short."""
+    if not re.search(r"condition met: stop +when", text):
+        raise BenchError(f"{what}: the run did not reach its stop condition")
+    return re.sub(r"(condition met: stop +when[^\n]*\n)doAnalyses: (pause requested|Too many iterations "
+                  r"without convergence)$", r"\1", text, count=1, flags=re.M)
+
+
 def run_ngspice(deck, workdir, out, stops=False):
     print(f"trim: ngspice {deck.name}", file=sys.stderr, flush=True)
     cpu0 = child_cpu()
     text = ngrun.run(deck, workdir, NGSPICE_TIMEOUT, BenchError, bad=())
     log = deck.with_suffix(".log")
     if stops:
-        # the run ends on its stop condition
-        if not re.search(r"condition met: stop +when", text):
-            raise BenchError(f"{deck.name}: the run did not reach its stop condition; see {log}")
-        text = re.sub(r"^doAnalyses: pause requested$", "", text, flags=re.M)
+        text = stopped(text, f"{deck.name} (see {log})")
     print(f"trim: {deck.name} done, {child_cpu() - cpu0:.1f} CPU-s", file=sys.stderr, flush=True)
     for bad in ngrun.BAD + ("doAnalyses",):
         if bad in text:
@@ -239,7 +244,9 @@ def raw_threshold(work, common, vdd, code, hs, name):
     return thr, delv
 
 
-def main():
+def bench_env():
+    """signoff's settings for a command bench of the comparator, checked, and its run folder made
+    with one thread a run: (env, folder, VDDA)."""
     env = {}
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if not os.environ.get(k):
@@ -254,35 +261,25 @@ def main():
         raise BenchError(f"{VVP}: no such file (make rtl)")
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    return env, work, vdd
+
+
+def main():
+    env, work, vdd = bench_env()
     common = common_fields(env)
-    names = ["v(clkc)", "v(q)", "v(dif)"]
 
     # raw threshold: TRIM 16, HS 0, bench clock
     raw, d_raw = raw_threshold(work, common, vdd, 16, False, "trim_raw")
     print(f"trim: raw threshold {raw * 1e3:.4f} mV", file=sys.stderr, flush=True)
-    ndec = NSTEP + 2
 
-    # the controller's search with the inputs on VCM, then the trimmed threshold in its frames
-    ctl_deck = work / "trim_ctrl.sp"
-    ctl_deck.write_text(fill(HERE / "trim_ctrl.sp", dict(
-        common, VVP=VVP, TSTOP=f"{CTL_TSTOP:.6g}", NSTOP=f"{ndec - 0.5:g}", OUT="trim_ctrl.dat")))
-    d_ctl = run_ngspice(ctl_deck, work, "trim_ctrl.dat", stops=True)
-    w = read_wave(work / "trim_ctrl.dat", names + ["v(hs)"] + [f"v(trim{k})" for k in range(4, -1, -1)]
-                  + ["v(ndec)"])
-    code, t_end = search_code(w, vdd)
-    held_at_zero(w["time"], w["v(dif)"], t_end)
-    print(f"trim: search ended at {t_end * 1e6:.3f} us on code {code}", file=sys.stderr, flush=True)
-    res = bisection(w, vdd, t_from=t_end)
-
-    # both decks must hold the same mismatch sample
-    for k in d_raw:
-        if abs(d_raw[k] - d_ctl[k]) > 1e-9 + 1e-6 * abs(d_raw[k]):
-            raise BenchError(f"{k}: {d_raw[k]} in trim_raw, {d_ctl[k]} in trim_ctrl: not the same sample")
+    # the controller's search beside the comparator's own neighbours, then the threshold at the
+    # code found in the first conversion frame that follows (benches/trimplace.py)
+    import trimplace
+    code, res, d_ctl, figs = trimplace.in_place(work, env, vdd, name="trim_ctrl", template="trim_ctrl.sp")
 
     print(f"raw_offset_mv = {raw * 1e3:.4f}")
-    print(f"offset_mv = {abs(res) * 1e3:.4f}")
-    print(f"residual_mv = {res * 1e3:.4f}")
-    print(f"trim_code = {code}")
+    trimplace.print_figures(code, res, figs)
+    # the comparator's mismatch in each run: the two netlists differ, so each draws its own
     print(f"m1_delvto_raw_mv = {d_raw['delvto_m1'] * 1e3:.6f}")
     print(f"m1_delvto_ctrl_mv = {d_ctl['delvto_m1'] * 1e3:.6f}")
     print(f"m2_delvto_raw_mv = {d_raw['delvto_m2'] * 1e3:.6f}")
@@ -290,8 +287,10 @@ def main():
 
 
 if __name__ == "__main__":
+    # run as the module that benches/trimplace.py imports, so that both raise one BenchError
+    import trim
     try:
-        main()
-    except BenchError as e:
+        trim.main()
+    except trim.BenchError as e:
         print(f"trim: {e}", file=sys.stderr)
         sys.exit(1)

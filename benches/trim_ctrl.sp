@@ -1,90 +1,34 @@
-* trim_ctrl: comp trimmed by the controller
+* trim_ctrl: comp trimmed by the controller beside its own neighbours
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/spice/refbuf.spice
 
 vdd vdda 0 {vdd}
-xdut vdda 0 inp inn clkc q trim4 trim3 trim2 trim1 trim0 hs comp
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
-xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
+
+* reference input 1.2 V through 1 kohm; Rz trim nominal
+vrefs vrefs 0 {vref}
+rref vrefs vrefin 1k
+vrzt1 rzt1 0 0
+vrzt0 rzt0 0 0
+
+* reference buffer, VCM, top switches, both CDAC halves on the top plates, comparator
+xref vdda 0 pd vrefin vrefbuf rzt1 rzt0 refbuf
+cw_vref vrefbuf 0 60f
+xvcm vdda vrefbuf 0 pd st samp hs vcm vcm
+xtp topp vcm st 0 vdda topsw
+xtn topn vcm st 0 vdda topsw
+xcdp topp lp bp bp bp bp bp bp bp bp bp bp bp bp 0 cdac
+xcdn topn ln bn bn bn bn bn bn bn bn bn bn bn bn 0 cdac
+* L on VSSA asleep, as in dac2 (its DC path)
+xlpd lp 0 pd 0 vdda topsw
+xlnd ln 0 pd 0 vdda topsw
+xcmp vdda 0 topn topp clkc q trim4 trim3 trim2 trim1 trim0 hs comp
 cq q 0 5f
-aq [q] [d_q] qbridge
-.model qbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 
-* inputs: VCM +- dif/2 through 500 ohm onto the top-plate loads
-vcm cm 0 0.6
-epp pp cm dif 0 0.5
-enn nn cm dif 0 -0.5
-rsp pp inp 500
-rsn nn inn 500
+* plates' bottom side: 0.6 V, stepped by -+u/2 (trim_frames.inc) from each frame's first trial edge
+* (SAMP's fall) to its next track, through 100 ohm (the bottom-plate switches in parallel)
+bbp bps 0 v = 0.6 - 0.5 * v(u) * (1 - v(samp) / v(vdda))
+bbn bns 0 v = 0.6 + 0.5 * v(u) * (1 - v(samp) / v(vdda))
+rbp bps bp 100
+rbn bns bn 100
 
-* CLK 16 MHz, RST_N, WAKE through 50 ohm; the controller drives CLKC, TRIM and HS
-vclk clks 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
-rclk clks clk 50
-vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
-rrst rsts rst_n 50
-vwake wakes 0 pwl(0 0 200n 0 201n {vdd})
-rwake wakes wake 50
-aain [clk rst_n wake] [d_clk d_rst d_wake] inbridge
-.model inbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-
-actl [d_clk d_rst d_wake d_q]
-+ [d_pd d_samp d_st d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_clkc
-+  d_t4 d_t3 d_t2 d_t1 d_t0 d_hs d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid] ctl
-.model ctl d_cosim simulation="ivlng" sim_args=["@VVP@"]
-adac [d_clkc d_t4 d_t3 d_t2 d_t1 d_t0 d_hs] [clkc trim4 trim3 trim2 trim1 trim0 hs] outbridge
-.model outbridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-+ input_load=1f)
-
-* bisection (as in trim_raw.sp): 3.2 to 13.2 ns after each CLKC fall with HS low for 100 ns (not
-* after the search's last vote), dif moves by the step of decision n, @SPAN@ / 2^(n+1), down after
-* Q = 1; the checks add @CHECK@ with the last step and -2 * @CHECK@ after the next decision
-abis [clkc hs] [b_ck b_hs] bisbridge
-.model bisbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-ab3 b_ck b_ck3 bisd3
-ab13 b_ck b_ck13 bisd13
-.model bisd3 d_buffer(rise_delay=3n fall_delay=3n input_load=1f)
-.model bisd13 d_buffer(rise_delay=13.1n fall_delay=13.1n input_load=1f)
-ahd b_hs b_hsd bisdhs
-.model bisdhs d_buffer(rise_delay=0.1n fall_delay=100n input_load=1f)
-an3 b_ck3 b_nck3 bisinv
-anh b_hsd b_nhs bisinv
-.model bisinv d_inverter(rise_delay=0.1n fall_delay=0.1n input_load=1f)
-awin [b_nck3 b_ck13 b_nhs] b_win bisand
-.model bisand d_and(rise_delay=0.1n fall_delay=0.1n input_load=1f)
-anw b_win b_nwin bisinv
-apu b_one bispu
-.model bispu d_pullup(load=1f)
-ac0 b_one b_nwin null null b_c0 b_c0n bistff
-ac1 b_one b_c0n null null b_c1 b_c1n bistff
-ac2 b_one b_c1n null null b_c2 b_c2n bistff
-ac3 b_one b_c2n null null b_c3 b_c3n bistff
-ac4 b_one b_c3n null null b_c4 b_c4n bistff
-.model bistff d_tff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=0.1n fall_delay=0.1n
-+ t_load=1f clk_load=1f set_load=1f reset_load=1f)
-abd [b_win b_c0 b_c1 b_c2 b_c3 b_c4] [win c0 c1 c2 c3 c4] bisdac
-.model bisdac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=0.1n t_fall=0.1n input_load=1f)
-bn ndec 0 v = v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3) + 16 * v(c4)
-bstep 0 dif i = 1m * v(win) * ((v(ndec) < @NSTEP@ - 0.5 ? @S0@ * pow(2, -v(ndec)) : 0)
-+ * (v(q) > v(vdda) / 2 ? -1 : 1) + (abs(v(ndec) - @NSTEP@ + 1) < 0.5 ? @C0@ : 0)
-+ + (abs(v(ndec) - @NSTEP@) < 0.5 ? -2 * @C0@ : 0))
-cdif dif 0 1n
-rdif dif 0 1e12
-
-* bypass: a device that moved less than the tolerances keeps its last evaluation; thresholds within
-* the bisection's 0.029 mV bracket of the run without it, same trim codes, 36 % less CPU (trim at
-* ff_hot, samples 1 and 2: raw 2.7538 / -4.5683 mV without, 2.7524 / -4.5946 with; 2026-12-26)
-.option method=gear reltol=1e-4 abstol=1e-13 bypass=1
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clkc) v(q) v(dif) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ndec)
-stop when v(ndec) > @NSTOP@
-tran @TSTEP@ @TSTOP@ 0 @TMAX@
-let d1 = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
-let d2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
-echo "delvto_m1 = $&d1"
-echo "delvto_m2 = $&d2"
-wrdata @OUT@ v(clkc) v(q) v(dif) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ndec)
-.endc
-.end

@@ -149,8 +149,11 @@ module gyrosar_analog (
         q = 1'b0;
     end
 
-    // sampling instant: TOP lets go of VCM with its kT/C charge
+    // sampling instant: TOP lets go of VCM with its kT/C charge. With SAMP low (the trim) the
+    // bottom plates keep their code, so both inputs stay at VCM through the comparison.
+    bit held = 1'b1;
     always @(negedge st) if (!pd) begin
+        held = !samp;
         qtp = top_charge(0, vinp) + gauss($sqrt(KB * temp_k * c_top(0)));
         qtn = top_charge(1, vinn) + gauss($sqrt(KB * temp_k * c_top(1)));
     end
@@ -172,8 +175,8 @@ module gyrosar_analog (
         if (pd) begin
             q <= #1 1'b0;
         end else begin
-            if (st) begin
-                vd = 0.0;                               // both inputs on VCM (the trim)
+            if (st || held) begin
+                vd = 0.0;                               // both inputs at VCM (the trim)
             end else begin
                 e = kref * (drawn(0, qtp, qlp, d_last, dp, 1'b0, track, vinp)
                           + drawn(1, qtn, qln, ~d_last, ~dp, 1'b1, track, vinn));

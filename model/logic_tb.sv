@@ -11,7 +11,8 @@
 module logic_tb;
     localparam real TCLK = 62.5;           // ns, 16 MHz
     localparam real LSB = 2.4 / 1024;      // V
-    localparam int NTRIM = 22;             // 11 comparisons of 2 cycles
+    localparam int NTRIM = 45;             // 15 comparisons of 3 cycles, the first not counted
+    localparam logic [9:0] MID = 10'b1000000000;   // DP through WAITING and the trim
     localparam int NFRAME = 32;
     localparam int MAXPRINT = 10;
     localparam real LIMIT_NS = 5.0e6;      // watchdog
@@ -103,44 +104,77 @@ module logic_tb;
         d = r_comp;
     endtask
 
-    // trim search, from the edge after WAIT to the edge that starts the first frame
-    logic [4:0] r_t, r_found, r_final;
-    int r_nt, r_nt1, r_i;
-    int nsplit = 0;                        // searches whose votes at T or T+1 split
+    // trim comparison: ST up at its first edge for half a cycle (held from WAITING on the first),
+    // CLKC up at the second, the decision at the third; CLKC falls at the caller's ref_clkc_fall
+    task ref_trim_compare(output logic d);
+        ref_tick;
+        e_st = 1'b1;
+        @(negedge clk) e_st = 1'b0;
+        ref_decide(d);
+    endtask
+
+    // trim, from the edge that enters TRIM to the edge that starts the first frame: one comparison
+    // not counted, a 5-bit search gives T, then three rounds of three votes walk from T (a round
+    // wins with 2 of 3)
+    logic [4:0] r_t, r_found, r_won;
+    int r_i, r_j, r_round, r_nv;
+    int nsplit = 0;                        // searches whose votes split in any round
+    bit r_up, r_end, r_split;
     logic r_d;
     task ref_trim;
         r_phase = "trim";
         e_hs = 1'b1;
         r_found = 5'd0;
         e_trim = 5'd16;
+        // the first comparison, at 16, is not counted
+        ref_trim_compare(r_d);
+        ref_clkc_fall;
         for (r_i = 0; r_i < 5; r_i++) begin
-            ref_decide(r_d);
+            ref_trim_compare(r_d);
             if (r_d) r_found = e_trim;
             e_trim = (r_i < 4) ? (r_found | (5'd16 >> (r_i + 1))) : r_found;
             ref_clkc_fall;
         end
         r_t = r_found;
-        r_nt = 0;
-        for (r_i = 0; r_i < 3; r_i++) begin
-            ref_decide(r_d);
-            r_nt += r_d;
-            if (r_i == 2) e_trim = (r_t == 5'd31) ? 5'd31 : r_t + 5'd1;
-            ref_clkc_fall;
+        r_won = r_t;
+        r_end = 1'b0;
+        r_split = 1'b0;
+        for (r_round = 0; r_round < 3; r_round++) begin
+            r_nv = 0;
+            for (r_j = 0; r_j < 3; r_j++) begin
+                ref_trim_compare(r_d);
+                r_nv += r_d;
+                if (r_j == 2) begin
+                    if (r_nv % 3 != 0) r_split = 1'b1;
+                    // the round's result at its last decision edge; a found code stays
+                    if (!r_end) begin
+                        if (r_round == 0) r_up = (r_nv >= 2);
+                        if (r_up && r_nv >= 2) begin
+                            // up: the highest code that won, to 31 or the last round
+                            r_won = e_trim;
+                            if (e_trim == 5'd31 || r_round == 2) r_end = 1'b1;
+                            else e_trim = e_trim + 5'd1;
+                        end else if (r_up) begin
+                            r_end = 1'b1;
+                            e_trim = r_won;
+                        end else if (r_nv >= 2 || e_trim == 5'd0) begin
+                            // down: the first code that won, or 0
+                            r_end = 1'b1;
+                        end else begin
+                            // down: after the last round, the code below the last loser
+                            e_trim = e_trim - 5'd1;
+                        end
+                    end
+                end
+                if (r_round < 2 || r_j < 2) ref_clkc_fall;
+            end
         end
-        r_nt1 = 0;
-        for (r_i = 0; r_i < 3; r_i++) begin
-            ref_decide(r_d);
-            r_nt1 += r_d;
-            if (r_i < 2) ref_clkc_fall;
-        end
-        if (r_nt % 3 != 0 || r_nt1 % 3 != 0) nsplit++;
-        // T+1 if it won, T-1 if T lost, else T (within 0..31); HS off, the first track
-        if (r_nt1 >= 2) r_final = (r_t == 5'd31) ? 5'd31 : r_t + 5'd1;
-        else if (r_nt < 2) r_final = (r_t == 5'd0) ? 5'd0 : r_t - 5'd1;
-        else r_final = r_t;
-        e_trim = r_final;
+        if (r_split) nsplit++;
+        // last decision edge: HS off, DP to 0, the first track
         e_hs = 1'b0;
         e_samp = 1'b1;
+        e_st = 1'b1;
+        e_dp = '0;
     endtask
 
     // one frame, from its edge 0 (track) to its edge 32 (code out); more = WAKE still seen
@@ -186,6 +220,7 @@ module logic_tb;
             r_phase = "sleep";
             do ref_tick; while (!seen);
             e_pd = 1'b0;
+            e_dp = MID;
             r_phase = "waiting";
             r_awake = 1'b1;
             for (r_n = 0; r_n < wait_n && r_awake; r_n++) begin
@@ -193,6 +228,7 @@ module logic_tb;
                 if (!seen) begin
                     e_pd = 1'b1;
                     e_hs = 1'b0;
+                    e_dp = '0;
                     r_awake = 1'b0;
                 end else if (r_n == wait_n - 2) begin
                     e_hs = 1'b1;
@@ -296,7 +332,8 @@ module logic_tb;
     logic [9:0] trials [0:9];
     int ntr = 0, ncodes = 0;
 
-    always @(negedge st) if (pd === 1'b0) begin
+    // the sampling instant: ST's fall in the track (the trim's falls come with SAMP low)
+    always @(negedge st) if (pd === 1'b0 && samp === 1'b1) begin
         vd_s = vd;
         have_s = 1'b1;
         chk_s = code_check_on;
@@ -446,33 +483,71 @@ module logic_tb;
         sleep_now;
     endtask
 
-    // Votes: the search runs on thr_s, then the threshold moves before each vote so that the
-    // vote at code t keeps (threshold with HS -step/4) or loses (+step/4).
-    int nvote = 0;
-    task vote_case(input real thr_s, input int t, input bit [2:0] vt, input bit [2:0] vt1, input int want);
-        bit ok;
-        int t1;
-        real thr_v [0:10];
-        t1 = (t == 31) ? 31 : t + 1;
-        for (int i = 0; i < 11; i++) thr_v[i] = thr_s;
-        for (int j = 0; j < 3; j++) begin
-            thr_v[5 + j] = (16 - t) * step + (vt[2 - j] ? 0.25 : 0.75) * step;
-            thr_v[8 + j] = (16 - t1) * step + (vt1[2 - j] ? 0.25 : 0.75) * step;
-        end
-        u_ana.thr16 = thr_s;
+    // Votes: the search runs on one threshold, then the threshold moves before each trim
+    // comparison (v_thr). Counted comparison i's trial is set at edge 3 (i + 1) from the one that
+    // enters TRIM (the comparison not counted comes first), CLKC rises at 3 (i + 1) + 2; v_at holds
+    // TRIM at each round's first vote.
+    real v_thr [0:13];
+    logic [4:0] v_at [0:2];
+    task vote_run(output bit ok);
+        u_ana.thr16 = v_thr[0];
         wake = 1'b1;
         wait_hs(wait_n + 10, ok);
         if (ok) begin
-            // comparison i: trial at edge 2i, CLKC up at 2i + 1 from the first trial
             #14;
-            for (int i = 0; i < 11; i++) begin
-                u_ana.thr16 = thr_v[i];
-                #(2 * TCLK);
+            #(3 * TCLK);
+            for (int i = 0; i < 14; i++) begin
+                u_ana.thr16 = v_thr[i];
+                if (i >= 5 && (i - 5) % 3 == 0) v_at[(i - 5) / 3] = trim;
+                #(3 * TCLK);
             end
+        end
+    endtask
+
+    // threshold at which code x, HS on, keeps (a quarter step below zero) or loses (above)
+    function automatic real thr_at(input int x, input bit keep);
+        return (16 - x) * step - u_ana.hs_shift + (keep ? -0.25 : 0.25) * step;
+    endfunction
+
+    // The search on thr16 at t0's centre ends on t0; the rounds vote at t0, t1, t2 as vt says
+    // (round 1 in vt[8:6], its first vote highest); want the walk's result.
+    int nvote = 0;
+    task vote_case(input int t0, input int t1, input int t2, input bit [8:0] vt, input int want);
+        bit ok;
+        int x [0:2];
+        string w;
+        x = '{t0, t1, t2};
+        for (int i = 0; i < 5; i++) v_thr[i] = (16 - t0) * step;
+        for (int i = 0; i < 9; i++) v_thr[5 + i] = thr_at(x[i / 3], vt[8 - i]);
+        vote_run(ok);
+        if (ok) begin
+            w = $sformatf("votes %b at %0d, %b at %0d, %b at %0d", vt[8:6], t0, vt[5:3], t1, vt[2:0], t2);
+            for (int r = 0; r < 3; r++)
+                if (v_at[r] !== 5'(x[r]))
+                    fail("votes_walk", $sformatf("%s: round %0d at %0d, %0d expected", w, r + 1, v_at[r], x[r]));
             if (trim !== 5'(want))
-                fail("votes", $sformatf("search on %0d, votes %b at T, %b at T+1: trim %0d, %0d expected",
-                                        t, vt, vt1, trim, want));
+                fail("votes", $sformatf("%s: trim %0d, %0d expected", w, trim, want));
             nvote++;
+        end
+        u_ana.thr16 = 0.0;
+        sleep_now;
+    endtask
+
+    // The search on thr_s, the votes on thr_v; want the walk's result: thr_v's nearest code within
+    // the walk's reach from the search's T (T - 3 to T + 2), else the end of that reach
+    int ndrift = 0;
+    task drift_case(input real thr_s, input real thr_v, input int want);
+        bit ok;
+        for (int i = 0; i < 14; i++) v_thr[i] = (i < 5) ? thr_s : thr_v;
+        vote_run(ok);
+        if (ok) begin
+            if (v_at[0] !== 5'(nearest(thr_s)))
+                fail("drift_search", $sformatf("thr16 %+.2f steps: search on %0d, nearest %0d",
+                                               thr_s / step, v_at[0], nearest(thr_s)));
+            if (trim !== 5'(want))
+                fail("drift", $sformatf("search on %0d, votes on thr16 %+.2f steps (nearest %0d): trim %0d, %0d expected",
+                                        v_at[0], thr_v / step, nearest(thr_v), trim, want));
+            ndrift++;
         end
         u_ana.thr16 = 0.0;
         sleep_now;
@@ -542,32 +617,54 @@ module logic_tb;
         trim_case(0.0);
         group_end($sformatf("%0d trim searches", ntrim));
 
-        // votes at T and T+1
+        // walk: split votes (2 of 3 and 1 of 3) in every round, up and down, both clamps
         group_begin("votes");
-        vote_case(0.0, 16, 3'b111, 3'b000, 16);
-        vote_case(0.0, 16, 3'b011, 3'b000, 16);
-        vote_case(0.0, 16, 3'b101, 3'b000, 16);
-        vote_case(0.0, 16, 3'b110, 3'b000, 16);
-        vote_case(0.0, 16, 3'b100, 3'b000, 15);
-        vote_case(0.0, 16, 3'b001, 3'b000, 15);
-        vote_case(0.0, 16, 3'b000, 3'b000, 15);
-        vote_case(0.0, 16, 3'b111, 3'b011, 17);
-        vote_case(0.0, 16, 3'b111, 3'b101, 17);
-        vote_case(0.0, 16, 3'b111, 3'b110, 17);
-        vote_case(0.0, 16, 3'b111, 3'b100, 16);
-        vote_case(0.0, 16, 3'b111, 3'b001, 16);
-        vote_case(0.0, 16, 3'b000, 3'b111, 17);
-        vote_case(0.0, 16, 3'b010, 3'b011, 17);
-        vote_case(0.0, 16, 3'b001, 3'b010, 15);
-        vote_case(-5.0 * step, 21, 3'b110, 3'b001, 21);
-        vote_case(20.0 * step, 0, 3'b000, 3'b000, 0);
-        vote_case(20.0 * step, 0, 3'b000, 3'b110, 1);
-        vote_case(20.0 * step, 0, 3'b111, 3'b000, 0);
-        vote_case(-20.0 * step, 31, 3'b111, 3'b111, 31);
-        vote_case(-20.0 * step, 31, 3'b111, 3'b000, 31);
-        vote_case(-20.0 * step, 31, 3'b000, 3'b000, 30);
-        vote_case(-20.0 * step, 31, 3'b010, 3'b100, 30);
-        group_end($sformatf("%0d vote patterns", nvote));
+        // up
+        vote_case(16, 17, 18, 9'b011_101_110, 18);
+        vote_case(16, 17, 18, 9'b110_011_011, 18);
+        vote_case(16, 17, 18, 9'b101_110_101, 18);
+        vote_case(16, 17, 18, 9'b101_011_001, 17);
+        vote_case(16, 17, 18, 9'b111_110_010, 17);
+        vote_case(7, 8, 9, 9'b110_101_100, 8);
+        vote_case(16, 17, 16, 9'b110_100_111, 16);
+        vote_case(16, 17, 16, 9'b011_010_000, 16);
+        vote_case(23, 24, 23, 9'b011_001_101, 23);
+        vote_case(24, 25, 24, 9'b011_000_000, 24);
+        // down
+        vote_case(16, 15, 14, 9'b100_010_001, 13);
+        vote_case(16, 15, 14, 9'b010_010_100, 13);
+        vote_case(16, 15, 14, 9'b010_100_110, 14);
+        vote_case(16, 15, 14, 9'b001_001_101, 14);
+        vote_case(16, 15, 14, 9'b100_000_011, 14);
+        vote_case(16, 15, 15, 9'b001_011_000, 15);
+        vote_case(16, 15, 15, 9'b000_101_010, 15);
+        vote_case(9, 8, 8, 9'b001_110_111, 8);
+        // clamp at 31
+        vote_case(31, 31, 31, 9'b111_000_000, 31);
+        vote_case(31, 31, 31, 9'b011_001_100, 31);
+        vote_case(30, 31, 31, 9'b110_101_000, 31);
+        vote_case(29, 30, 31, 9'b101_011_110, 31);
+        vote_case(31, 30, 30, 9'b001_011_100, 30);
+        // clamp at 0
+        vote_case(0, 0, 0, 9'b000_111_110, 0);
+        vote_case(1, 0, 0, 9'b010_100_110, 0);
+        vote_case(2, 1, 0, 9'b000_001_010, 0);
+        vote_case(0, 1, 2, 9'b101_110_100, 1);
+        vote_case(0, 0, 0, 9'b100_011_001, 0);
+        // search on the nearest code, 1 and 2 codes too high or too low: the walk ends on the nearest
+        for (int k = -2; k <= 2; k++) begin
+            drift_case(0.0, (k + 0.3) * step, nearest((k + 0.3) * step));
+            drift_case(0.0, (k - 0.3) * step, nearest((k - 0.3) * step));
+        end
+        drift_case(-15.0 * step, -13.0 * step, 29);
+        drift_case(-14.0 * step, -16.0 * step, 31);
+        drift_case(16.0 * step, 14.0 * step, 2);
+        drift_case(15.0 * step, 17.0 * step, 0);
+        // 3 too high ends on T - 3, the nearest; beyond the reach, 3 too low on T + 2, 4 too high on T - 3
+        drift_case(0.0, 3.0 * step, 13);
+        drift_case(0.0, -3.0 * step, 18);
+        drift_case(0.0, 4.0 * step, 13);
+        group_end($sformatf("%0d vote patterns, %0d searches with the threshold moved", nvote, ndrift));
 
         // comparator noise on (seed 1), thresholds half a step from a code: the votes split, and
         // the reference follows the decisions

@@ -98,7 +98,7 @@ module reset_tb;
         #(T_RELEASE - T_ASSERT - 1.0) rst_n = 1'b1;
         repeat (8) @(posedge clk);
         #20 wake = 1'b1;
-        // to the first code: WAIT + 2 + 22 + 32 cycles
+        // to the first code: WAIT + 2 + 45 + 32 cycles
         for (n = 0; n < 200 && ncodes == 0; n++) @(posedge clk);
         repeat (4) @(posedge clk);
         #20;

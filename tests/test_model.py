@@ -150,14 +150,33 @@ class FirstValid(unittest.TestCase):
         return p
 
     def test_known(self):
-        # WAIT 24: edge 83, 81 cycles after the wake at 150 ns (5.208 us); WAIT 8: 16 cycles sooner
+        # WAIT 24, trim 22: edge 83, 81 cycles after the wake at 150 ns (5.208 us); WAIT 8: 16
+        # cycles sooner; trim 42: 20 cycles later
         p = self.write("module sar_ctrl #(\n    parameter int WAIT = 24   // cycles\n) ();\n")
         self.assertEqual(model.read_wait(p), 24)
-        self.assertAlmostEqual(model.first_valid(24), 5.2080e-6, delta=1e-12)
-        self.assertAlmostEqual(model.first_valid(8), 4.2080e-6, delta=1e-12)
+        self.assertAlmostEqual(model.first_valid(24, 22), 5.2080e-6, delta=1e-12)
+        self.assertAlmostEqual(model.first_valid(8, 22), 4.2080e-6, delta=1e-12)
+        self.assertAlmostEqual(model.first_valid(8, 42), 5.4580e-6, delta=1e-12)
+
+    def test_trim_cycles(self):
+        # 1 + 5 + 3 x 3 comparisons of 3 cycles; 1 + 5 + 3 x 2; none first
+        text = "    localparam int NWARM   = 1;   // x\n    localparam int NSEARCH = 5;   // x\n" \
+               "    localparam int NVOTE   = 3;\n    localparam int NROUND  = {};\n"
+        self.assertEqual(model.read_trim(self.write(text.format(3))), 45)
+        self.assertEqual(model.read_trim(self.write(text.format(2))), 36)
+        self.assertEqual(model.read_trim(self.write(text.replace("NWARM   = 1", "NWARM   = 0").format(3))), 42)
+        for bad in (text.format("x"), text.format(0), text.replace("NVOTE", "NVOTES").format(3),
+                    text.replace("NWARM   = 1", "NWARM   = -1").format(3),
+                    text.format(3) + "    localparam int NROUND = 2;\n"):
+            with self.assertRaises(model.ModelError, msg=bad):
+                model.read_trim(self.write(bad))
+        with self.assertRaises(model.ModelError):
+            model.read_trim(Path("/nonexistent/sar_ctrl.sv"))
 
     def test_product(self):
-        self.assertAlmostEqual(model.T_FIRST_VALID, model.first_valid(model.read_wait()), delta=1e-15)
+        self.assertEqual(model.read_trim(), 45)
+        self.assertAlmostEqual(model.T_FIRST_VALID, model.first_valid(model.read_wait(), model.read_trim()),
+                               delta=1e-15)
 
     def test_levels_are_the_dc_benchs(self):
         # levels.inc: acode = {level == 1 ? 1 : level == 2 ? 2 : ... : 42}, tcode = 64 + 128 (level - 1) + acode

@@ -103,6 +103,24 @@ class BisectionMustFail(unittest.TestCase):
             trim.bisect_threshold([0.1e-3, 0.2e-3], [1, 1])
 
 
+class Stopped(unittest.TestCase):
+    def test_stop_lines(self):
+        for line in ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence"):
+            text = f"Reference value :  6.49323e-0615: condition met: stop  when v(ndec) > 9.5\n{line}\n\ntran"
+            self.assertNotIn("doAnalyses", trim.stopped(text, "x"))
+
+    def test_other_failures_stay(self):
+        # an iteration failure anywhere else, or a second one, still voids the run
+        text = "doAnalyses: Too many iterations without convergence\n1e-6: condition met: stop when v(x) > 1\n"
+        self.assertIn("doAnalyses", trim.stopped(text, "x"))
+        text = "2e-6: condition met: stop when v(x) > 1\ndoAnalyses: Timestep too small\n"
+        self.assertIn("doAnalyses", trim.stopped(text, "x"))
+
+    def test_no_stop(self):
+        with self.assertRaises(trim.BenchError):
+            trim.stopped("tran simulation done\n", "x")
+
+
 class SearchCode(unittest.TestCase):
     def test_code(self):
         # 13 = 01101: bits read in the wrong order give 22

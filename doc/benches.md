@@ -104,9 +104,9 @@ run with no figure, as does a crossing that is never found.
 wake: the whole converter on transistors, two wakes in one run (DR6)
 
 ```
-Input at level 8. Wake from sleep at 150 ns; WAKE dropped at 5.2 us, in the middle of the second
-frame (the converter finishes the frame and sleeps at ~6.34 us); 2 us asleep; wake again at 8.35
-us; the run ends at 12.7 us, just past the second wake's first VALID.
+Input at level 8. Wake from sleep at 150 ns; WAKE dropped at 6.6 us, in the middle of the second
+frame (the converter finishes the frame and sleeps at ~7.79 us); 2 us asleep; wake again at 9.85
+us; the run ends at 15.6 us, just past the second wake's first VALID.
 wake_us (benches/codes.py) = the worse of the two times from WAKE to the first VALID from which
 every code is within 2 LSB of the level's code: the bench times a correct code, not the counter.
 ```
@@ -117,7 +117,7 @@ power: analog supply power of the whole converter converting at 500 kS/s (typica
 
 ```
 Input at level 5. Wake at 150 ns; the mean VDDA current over the whole frame that follows the
-first VALID (4.33 to 6.33 us; the run ends at 6.45 us) (VALID to VALID: the track, ten bit cycles, the buffer and the comparator).
+first VALID (5.78 to 7.78 us; the run ends at 7.9 us) (VALID to VALID: the track, ten bit cycles, the buffer and the comparator).
 avdd_uw = vdd * mean I(VDDA). The controller's own power is the digital supply's (it runs in
 d_cosim); the bridges' drive of the leaf cells' input gates is counted there too.
 ```
@@ -162,7 +162,7 @@ Sets tcode (the target code) and vdiff (VINP - VINN at its centre); needs level 
 
 Both set the input and include benches/first_run.inc, the run they share. The first code after a
 wake, whole converter on transistors, controller in the loop: reset, wake at
-150 ns, WAIT (the VCM boost on), the offset trim, one frame; the run ends at 4.45 us, just past the
+150 ns, WAIT (the VCM boost on), the offset trim, one frame; the run ends at 5.9 us, just past the
 first VALID. dc puts the input at one of the eight DC levels
 (benches/levels.inc); first at the centre of any code (`.param code`). Both save the DOUT and VALID
 waveforms (codes.dat), and node L of both halves with the trim nets TRIM4..TRIM0 (nodes.dat).
@@ -245,38 +245,66 @@ crossing.
 ## benches/trim.py
 
 The command bench of the trim rows (comp_offset, comp_offset_raw, comp_offset_ss, comp_offset_ff):
-once for each corner and mismatch sample it fills the two templates below with signoff's header
-and netlist, runs them, and prints raw_offset_mv (signed), offset_mv (the residual's magnitude),
-residual_mv, trim_code, and the delvto of the input pair from each deck, which must agree. Both
-thresholds are found by bisection: a B-source integrating into 1 nF moves the input after each
+once for each corner and mismatch sample it runs trim_raw.sp, the comparator alone, for the raw
+threshold at TRIM 16 (raw_offset_mv), then trim_ctrl.sp with benches/trim_frames.inc, the
+comparator trimmed in place by the controller, for the residual at the code found in the first
+conversion frame (offset_mv, residual_mv, trim_code), through benches/trimplace.py's reading. The
+raw threshold is found by bisection: a B-source integrating into 1 nF moves the input after each
 CLKC fall by 30 mV / 2^(n+1), down after Q = 1 and up after Q = 0, for 11 decisions (a 0.029 mV
-bracket), then two checks at +-0.1 mV that must give 1 and 0. It exits non-zero when a simulation
-fails, a file is missing or garbled, or a check fails.
+bracket), then two checks at +-0.1 mV that must give 1 and 0. The two decks hold different
+netlists, so each draws its own mismatch: it prints the input pair's delvto from each. It exits
+non-zero when a simulation fails, a file is missing or garbled, or a check fails.
 
 ## benches/trim_raw.sp
 
 trim_raw: threshold of comp at one trim code (TRIM and HS held), by bisection
 
 ```
-Template of benches/trim.py, which fills the @...@ fields. Same mismatch sample as trim_ctrl.sp: the
-same header and seed, comp instantiated first and identically, then the same loads in the same order,
-and no other part with random parameters.
+Template of benches/trim.py, which fills the @...@ fields. The comparator's inputs from VCM = 0.6 V
+through 500 ohm onto two MIM loads, the bench's clock; the model bench runs it too, at TRIM 15, 16
+and 17 and at 16 with HS, for the model's step and shift.
 ```
 
 ## benches/trim_ctrl.sp
 
-trim_ctrl: comp trimmed by the product's controller, one mismatch sample
+trim_ctrl: comp trimmed by the controller beside its own neighbours
 
 ```
-Template of benches/trim.py, which fills the @...@ fields. Same mismatch sample as trim_raw.sp: the
-same header and seed, comp instantiated first and identically, then the same loads in the same order,
-and no other part with random parameters.
-rtl/sar_ctrl.sv in Icarus through d_cosim (build/rtl/sar_ctrl.vvp), as in the converter: ins {clk, rst_n,
-wake, comp}, outs {pd, samp, st, dp[9:0], clkc, trim[4:0], hs, dout[9:0], valid}. RST_N released at
-100 ns, WAKE up at 200 ns; both inputs on VCM through the wait and the search, which ends when HS falls.
-Then the trimmed threshold by bisection in the conversion frames that follow, at the code found, HS off;
-the run stops after the last check decision. The inputs are driven here: the floating top plates of a
-conversion and their kickback are seen only by the whole-circuit benches.
+Template of benches/trim.py, ahead of benches/trim_frames.inc. The reference buffer (VREFIN 1.2 V
+through 1 kohm), the vcm cell, the two top switches and both CDAC halves (drawn, extracted) on the
+comparator's inputs, L's switches on PD; each half's twelve bottom plates tied to a bench source
+at 0.6 V -+ u/2 through 100 ohm, stepped from each frame's SAMP fall to its next track.
+```
+
+## benches/trimplace.py and benches/trimplace.sp
+
+The command bench of comp_offset_place, once for each corner and sample: the comparator trimmed in
+the analog core, wired as spice/analog.spice wires it (reference buffer, vcm cell, the ten DN
+inverters, both halves with their plate switches, bpph, the top and L switches), with both inputs
+at 0.6 V through 500 ohm; the bench's input reaches the top plates through 20 fF from a source at
+60 x -+u/2. Through the wait and the search the plates take the controller's DP; after HS falls
+the bench holds them at the bit 9 trial (mid-scale), so that in the frame the comparator sees the
+bench's input alone. Prints offset_mv, residual_mv, trim_code, in_trim_min_mv and in_trim_max_mv
+(TOPN - TOPP at the trim's decisions), cm_trim_min_v and cm_trim_max_v (the top plates' common mode
+there), cm_conv_min_v and cm_conv_max_v (at the frame's decisions), and the input pair's delvto.
+Tolerances: reltol 1e-4 with bypass; TRIMPLACE_TOL=mid (1e-5) or fine (1e-6, 0.25 ns steps) in
+the environment runs the same deck tighter.
+
+## benches/trim_frames.inc
+
+trim_frames.inc: the controller, its trim and a frame read by bisection
+
+```
+Shared by trim_ctrl.sp and trimplace.sp. CLK 16 MHz, RST_N released at 50 ns, WAKE up at 150 ns,
+each through 50 ohm; rtl/sar_ctrl.sv in Icarus through d_cosim, its outputs through 0.5 ns bridges.
+After the search (HS low for 100 ns), 3.2 to 13.2 ns after each CLKC fall: the frame's first
+decision follows the track and is not used; the bench's input dif moves by 3.75 mV / 2^n after
+decision n (1..7), down after Q = 1, then checks at +0.1 and -0.1 mV from where it ended. In each
+of those windows a servo moves u, the source onto the plates, until TOPN - TOPP equals dif, so that
+what each decision's kick leaves on the floating plates does not add up. The run stops after the
+last check. benches/trimplace.py reads the threshold at the comparator's own input (TOPN - TOPP at
+each CLKC rise): halfway between the highest input decided 0 and the lowest decided 1 over the
+bisection and the checks, which must lie within 0.1 mV of each other.
 ```
 
 ## benches/model.py

@@ -195,6 +195,62 @@ named.
    step plus half the bracket (case trim_bisect_near0.dat); the trim rows' figures do not move,
    since their brackets are 0.015-0.029 mV wide.
 
+## Trim in place
+
+1. **The trim bench passed where the converter's own trim left the code off.** The bench fed both
+   comparator inputs from a stiff 0.6 V through 500 ohm, so the top plates' common mode could not
+   walk and nothing reached one plate alone. Fix: two benches that trim in place, both with the
+   controller through d_cosim and the residual read by bisection in the first conversion frame
+   after the search, with the plates floating: benches/trimplace.py (bench trimplace, row
+   comp_offset_place, 20 samples at ff_hot) runs the analog core as spice/analog.spice wires it,
+   the plate switches and VREFBUF included, and puts the bench's input on the top plates through
+   20 fF; benches/trim.py (the comp_offset rows) keeps the comparator alone for the raw threshold
+   and trims it beside its own neighbours (reference buffer, vcm cell, top switches, both CDAC
+   halves, their bottom plates from the bench).
+2. **The first in-place bench showed no failing sample in 40 at ff_hot** (the trim.py deck above,
+   2026-12-26, residuals up to 1.15 mV). Cause: with the bottom plates on a bench source, VREFBUF
+   could not reach one top plate alone. In the analog core it does: with DP = 0 in the trim, every
+   N plate sat on VREFBUF and every P plate on VSSA, and VREFBUF's ringing after each CLKC fall put
+   TOP_N 0.42 to 0.47 mV below TOP_P at every trim decision but the first (0 mV). Fix: the row's
+   bench holds the analog core. Over 38 samples at ff_hot there (the design as it stood, design
+   runs at reltol 1e-4 with bypass), samples 20 and 29 failed: code 15 with +1.87 mV where 14 is
+   nearest, code 16 with -1.61 mV where 17 is nearest; samples 1 and 5 were a code off within the
+   limit (-1.31 and -1.06 mV).
+3. **The bisection did not close at the comparator's input.** The bench stepped its own source,
+   but on floating plates each decision's kick left 0.02 to 0.1 mV, so the inputs that the
+   comparator saw strayed from the steps and the bracket at its input opened to 0.22 mV (ff_hot
+   sample 37). Fix: in each bisection window a servo (u in benches/trim_frames.inc) moves the
+   injection until TOPN - TOPP equals the bench's input, and the threshold is read at the
+   comparator's own input within 0.1 mV. The frame's first decision, after the track, is not used.
+4. **The trim's comparisons were not made as a conversion makes them** (cause of 2, read in the
+   waveforms of samples 1 and 20): the top plates were held on VCM through each decision, so each
+   kick went into VCM's divider and walked it from 0.587 to 0.49 V over the eleven decisions; DP = 0
+   put the VREFBUF ringing on TOP_N alone; and the first comparison followed a reset as long as the
+   wait, which shifted its threshold by more than 2.6 mV (sample 20: 1 at trial 16, where every
+   later vote at 16 said 0). The search keeps its first decision and the votes tested only T and
+   T + 1, so one early decision left the code two off. Fix (rtl/sar_ctrl.sv): DP at mid-scale from
+   PD's fall to the first frame, so that each top plate has half its plates on VREFBUF; each trim
+   comparison takes three cycles, ST high for half a cycle before it (the plates sample VCM) and
+   the plates floating through the decision and the comparator's reset; one comparison first whose
+   decision is not taken, so that every counted one follows a 94 ns reset as in a conversion; and
+   the votes walk, three rounds of three from T, up while codes win and down while they lose, so
+   that a search two codes off either way still ends on the nearest code. The trim takes 45 cycles
+   (22 before): the first VALID comes 90 cycles after WAKE, 5.63 us. In the analog core at ff_hot
+   (design runs): sample 20 code 14, +0.38 mV; sample 29 code 17, 0.69 mV; samples 1 and 5, 0.89
+   and 0.70 mV; the top plates 0.01 to 0.06 mV apart at the trim's decisions, their common mode
+   0.585 to 0.597 V through the trim and 0.572 V at the first frame's decisions.
+5. **A run stopped on its condition reported "Too many iterations without convergence"** on the
+   line after the stop (ff_hot, reltol 1e-5): the time point that the stop cut short. Fix: that one
+   line, right after "condition met", is read as the stop's (benches/trim.py); any other such line
+   still voids the run.
+6. **The operating point failed, "singular matrix: check node ln"**, and became a transient one:
+   the CDAC's node L had no DC path in the first bench. Fix: L's switches on PD, as in dac2.
+7. **Tolerances.** reltol 1e-5 without bypass cost about 700 CPU-s a run of the analog core,
+   1e-5 with bypass 353 and 1e-4 with bypass 211 (ff_hot, the design as it stood, sample 1, alone
+   on the machine); the three gave the same 31 decisions. The rows run at 1e-4 with bypass; the
+   decisions of the failing sample and of the mended design at 1e-5 and at 1e-6 with 0.25 ns steps
+   are in the review table's row for this case.
+
 ## refsettle bench
 
 1. **The bench wired the analog core a second time, with 10 fF standing for the comparator.** Fix:
