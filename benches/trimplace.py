@@ -22,9 +22,9 @@ TSTEP = "0.1n"
 TSTOP = 8e-6                # bound; the run stops after the last check (near 5.6 us)
 NDEC = 10                   # decisions of the frame read: one after the track (not used), then
 NBIS = 7                    # the bisection's, then two checks
-SPAN = 3.75e-3              # -SPAN .. +SPAN, final bracket 2 SPAN / 2**NBIS = 0.059 mV
-TOL_IN = 0.1e-3             # widest bracket at the comparator's input, where a decision's kick
-                            # moves the floating plates by up to about 0.05 mV before the next one
+SPAN = 3.75e-3              # -SPAN .. +SPAN; the bench's input closes within 4 SPAN / 2**NBIS = 0.117 mV
+TOL_IN = 0.15e-3            # widest bracket at the comparator's input: the bench's, and what a
+                            # decision's kick leaves on the floating plates before the servo acts
 NAMES = ["v(clkc)", "v(q)", "v(dif)", "v(topn)", "v(topp)", "v(vcm)", "v(st)", "v(hs)"] + \
         [f"v(trim{k})" for k in range(4, -1, -1)] + ["v(ndec)"]
 

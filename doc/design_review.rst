@@ -521,7 +521,7 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        reset and the next CLKC. Keeping the boost on through the trim (decode without HS) was
        suggested; the plan keeps it off before the trim
      - first bench at ss_cold, ff_hot, code 700 and 1002 (reviewer, 2026-12-26)
-     - open (pending: trim_vref_kick)
+     - met (R7.1)
    * - R6.4
      - the trim's last CLKC falls half a cycle into the first track, and its reset kick drops VCM
        183 mV at ff_hot (50 mV at ss_cold): the first frame samples VCM at 0.50 V at ff_hot, and the
@@ -543,6 +543,13 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - the README and datasheet take the new CI run; the RTL comment names VREFBUF's and VCM's
        settling; the vcm notes give the measured figures
      - reading of the changed files
+     - met
+   * - R7.1
+     - in the analog core at ff_hot the trim ended a code off (1.87 mV): plates held on VCM, DP 0,
+       long first reset
+     - high
+     - comparisons as in conversion, one uncounted, votes walk
+     - comp_offset_place
      - met
 
 Crossings

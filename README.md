@@ -119,7 +119,7 @@ bench's one transient of eight levels 262-268, pd 26-28.
 
     make          netlists the leaf cells, builds the controller for d_cosim, draws bias, ota2 and
                   the CDAC, then converts the eight DC levels at tt on transistors, once each (no
-                  mismatch samples): a 4.45 us transient a level, nproc of them side by side. It
+                  mismatch samples): a 5.9 us transient a level, nproc of them side by side. It
                   says first how long that should take on your machine, prints a line each minute
                   while it runs, each code as its run ends, and at the end how long it took
                   (a clean clone on 8 cores, 2026-12-26: 62 s, every code right)
@@ -183,7 +183,8 @@ Both halves sample at once, the P half on VINP and the N half on VINN.
 | TOP | VCM while ST is high | floats from the ST fall, the sampling instant |
 | L | VSSA (its switch on TN) | floats from TN's fall, half a cycle after TOP |
 | L asleep (PD high) | VSSA (its switch on PD) | - |
-| L in WAIT and the trim | floats (TN and PD low); TOP is on VCM, so it holds nothing | - |
+| plates in WAIT and the trim | DP = 1000000000 (the bit 9 trial): B9 of the P half and B8..B0, BD of the N half on VREF, so each TOP has about half its capacitance on VREFBUF, as at mid-scale | - |
+| L in WAIT and the trim | floats (TN and PD low); TOP takes VCM before each comparison, so it holds nothing | - |
 
 Only the MSB side takes the input: 32 Cu of the 33 Cu that TOP sees (31 Cu, BS, and the bridge's
 1 Cu), so each half's full scale is about +-0.6 V around its track level, and the differential one
@@ -206,12 +207,13 @@ numbered 0..31; "k.5" is the falling edge after edge k.
 | end of track | 2 | SAMP falls: TN opens the gates and lets L go, then EN lets the plates follow DP |
 | bit b (9..0) | f = 2 + 3 (9 - b), f + 1, f + 2 | f: the trial code on DP; f + 2: CLKC rises (125 ns for the DAC and VREFBUF); f + 3: the decision registered; f + 3.5: CLKC falls, after the register edge, never on it |
 | new code | 32 (= 0 of the next frame) | bit 0 registered; DOUT and a one-cycle VALID; tracking again, or PD high if WAKE is low |
-| wake | from the WAKE rise | two flops, then PD falls; WAIT = 10 cycles for bias, VREFBUF and VCM, with ST high; HS rises at WAIT's last edge but one, a cycle before the trim's first trial, so the vcm cell's boost divider (on while PD is low, ST high, SAMP low and HS low) is on for 9 cycles and lets go of VREFBUF two cycles before the first CLKC |
-| trim | 22 cycles | SAMP low, ST high (both comparator inputs on VCM; L floats), HS high: a 5-bit search of two cycles a comparison, then three votes at the code found and three at one above |
-| first VALID | 3 + WAIT + 22 + 32 = 67 cycles after WAKE | 4.19 us |
+| wake | from the WAKE rise | two flops, then PD falls and DP goes to mid-scale; WAIT = 10 cycles for bias, VREFBUF and VCM, with ST high; HS rises at WAIT's last edge but one, a cycle before the trim's first trial, so the vcm cell's boost divider (on while PD is low, ST high, SAMP low and HS low) is on for 9 cycles and lets go of VREFBUF three cycles before the first CLKC |
+| trim | 45 cycles | SAMP low, HS high, fifteen comparisons of three cycles, each made as a conversion makes its decisions: the trial code on TRIM at e, ST high from e + 1 to e + 1.5 (both top plates take VCM), CLKC up at e + 2, the decision registered at e + 3, CLKC down at e + 3.5, the plates floating from e + 1.5 through the decision and the comparator's reset. The first comparison, after a reset as long as the wait, is not counted; a 5-bit search gives T; three rounds of three votes then walk from T, up while codes win (the result: the highest that won) or down while they lose (the first that wins, or after the third round the code below the last loser), so that a search two codes off either way still ends on the nearest code |
+| first VALID | 3 + WAIT + 45 + 32 = 90 cycles after WAKE | 5.63 us |
 
 CLKC and ST are each the OR of a rising-edge flop and its copy on the falling edge, so each rises on
-a rising edge and falls on a falling edge with no glitch. Asleep and through WAIT, ST stays high: the
+a rising edge and falls on a falling edge with no glitch; the trim's half-cycle ST is a rising-edge
+flop ANDed with the inverse of its falling-edge copy, ORed in. Asleep and through WAIT, ST stays high: the
 top plates sit on VCM and charge with it. RST_N low (asynchronous) puts every output at a known
 value: asleep, PD high, ST high.
 

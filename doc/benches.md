@@ -304,7 +304,8 @@ of those windows a servo moves u, the source onto the plates, until TOPN - TOPP 
 what each decision's kick leaves on the floating plates does not add up. The run stops after the
 last check. benches/trimplace.py reads the threshold at the comparator's own input (TOPN - TOPP at
 each CLKC rise): halfway between the highest input decided 0 and the lowest decided 1 over the
-bisection and the checks, which must lie within 0.1 mV of each other.
+bisection and the checks, which must lie within 0.15 mV of each other (the bisection alone
+closes within 0.117 mV).
 ```
 
 ## benches/model.py

@@ -33,7 +33,7 @@ Codes: code c covers VINP - VINN from -1.2 V + c x 2.34375 mV to -1.2 V + (c + 1
 |---|---|---|
 | sleep | RST_N low, or WAKE low at the end of a frame, or WAKE low while it waits | PD high: the bias, the buffer, the VCM divider and the comparator draw no current; the top plates sit on VCM; DOUT holds the last code |
 | wait | WAKE high while asleep (two flops: up to 3 cycles) | PD falls; 10 cycles (0.625 us) for the bias, VREFBUF and VCM to settle, VCM's divider boosted for the first 9 (37 uA from VREFBUF) |
-| trim | at the end of the wait | both comparator inputs on VCM; a 5-bit binary search of the trim code, then three votes at the code found and three at one above, landing on the nearest code (22 cycles) |
+| trim | at the end of the wait | 15 comparisons, each made as a conversion makes its decisions (the top plates take VCM for half a cycle, then float through the decision, with the plates at the mid-scale trial code); the first is not counted, a 5-bit binary search of the trim code follows, then three rounds of three votes that walk from the code found up or down to the nearest code (45 cycles) |
 | convert | after the trim, and after each frame while WAKE is high | one frame of 32 cycles: track, sample, ten bit trials; DOUT and VALID at its end |
 
 If you drop WAKE in the middle of a frame, the frame finishes and gives its code, then the converter
@@ -52,7 +52,7 @@ CLK edges of a frame are numbered 0..31 from the frame's start; "k.5" is the fal
 | sampling instant | 1.5 | the top plates float: this is the instant your input is taken |
 | bit b (9..0) | 2 + 3 (9 - b) | the trial code goes out; 125 ns later the comparator decides |
 | new code | 32 (= 0 of the next frame) | DOUT and a one-cycle VALID; tracking starts again |
-| first VALID | 67 cycles after WAKE rises (3 + 10 + 22 + 32) | 4.19 us |
+| first VALID | 90 cycles after WAKE rises (3 + 10 + 45 + 32) | 5.63 us |
 
 ![wake](wake.png)
 
@@ -183,8 +183,8 @@ the transistors read 1019.
 - Drive each input through about 500 ohm or less: the track lasts 94 ns and the sampling network
   is about 1.1 pF a side.
 - Hold RZT at 00. The other settings are for characterisation.
-- Give it at least one frame after WAKE rises before you use a code: the first VALID comes 4.19 us
-  after WAKE (67 cycles) with a correct code. During the first 9 cycles of the wait its VCM divider
+- Give it at least one frame after WAKE rises before you use a code: the first VALID comes 5.63 us
+  after WAKE (90 cycles) with a correct code. During the first 9 cycles of the wait its VCM divider
   is boosted and draws 37 uA from the reference buffer, not from VREFIN.
 - RST_N is asynchronous: release it with CLK running; the converter then sleeps until WAKE.
 

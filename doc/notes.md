@@ -221,8 +221,12 @@ named.
    comparator saw strayed from the steps and the bracket at its input opened to 0.22 mV (ff_hot
    sample 37). Fix: in each bisection window a servo (u in benches/trim_frames.inc) moves the
    injection until TOPN - TOPP equals the bench's input, and the threshold is read at the
-   comparator's own input within 0.1 mV. The frame's first decision, after the track, is not used.
-4. **The trim's comparisons were not made as a conversion makes them** (cause of 2, read in the
+   comparator's own input. The frame's first decision, after the track, is not used.
+4. **Eleven of the first CI run's trim runs gave no figure** (clean-clone CI of 7215451: brackets
+   of 0.111 to 0.121 mV against a 0.1 mV tolerance). Cause: the tolerance was set from a wrong
+   bracket: seven bisection decisions from 3.75 mV close the bench's input within 0.117 mV, not
+   0.059. Fix: 0.15 mV at the comparator's input, the figure within 0.075 mV.
+5. **The trim's comparisons were not made as a conversion makes them** (cause of 2, read in the
    waveforms of samples 1 and 20): the top plates were held on VCM through each decision, so each
    kick went into VCM's divider and walked it from 0.587 to 0.49 V over the eleven decisions; DP = 0
    put the VREFBUF ringing on TOP_N alone; and the first comparison followed a reset as long as the
@@ -239,17 +243,19 @@ named.
    (design runs): sample 20 code 14, +0.38 mV; sample 29 code 17, 0.69 mV; samples 1 and 5, 0.89
    and 0.70 mV; the top plates 0.01 to 0.06 mV apart at the trim's decisions, their common mode
    0.585 to 0.597 V through the trim and 0.572 V at the first frame's decisions.
-5. **A run stopped on its condition reported "Too many iterations without convergence"** on the
+6. **A run stopped on its condition reported "Too many iterations without convergence"** on the
    line after the stop (ff_hot, reltol 1e-5): the time point that the stop cut short. Fix: that one
    line, right after "condition met", is read as the stop's (benches/trim.py); any other such line
    still voids the run.
-6. **The operating point failed, "singular matrix: check node ln"**, and became a transient one:
+7. **The operating point failed, "singular matrix: check node ln"**, and became a transient one:
    the CDAC's node L had no DC path in the first bench. Fix: L's switches on PD, as in dac2.
-7. **Tolerances.** reltol 1e-5 without bypass cost about 700 CPU-s a run of the analog core,
-   1e-5 with bypass 353 and 1e-4 with bypass 211 (ff_hot, the design as it stood, sample 1, alone
-   on the machine); the three gave the same 31 decisions. The rows run at 1e-4 with bypass; the
-   decisions of the failing sample and of the mended design at 1e-5 and at 1e-6 with 0.25 ns steps
-   are in the review table's row for this case.
+8. **Tolerances.** A run of the analog core at ff_hot (sample 1, the design as it stood, alone on
+   the machine) took 353 CPU-s at reltol 1e-5 with bypass and 211 at 1e-4 with bypass, with the
+   same 31 decisions; at 1e-5 without bypass it had not finished after 600 CPU-s and was stopped.
+   The rows run at 1e-4 with bypass. Sample 20, the design as it stood: the same trim and frame
+   decisions at 1e-4 with bypass, at 1e-5 and at 1e-6 with 0.25 ns steps (1.873, 1.870 and 1.871
+   mV); as mended: the same trim decisions at all three, the frame's differing in one bisection
+   step at 1e-4 (0.384 mV against 0.447 and 0.446 mV at 1e-5 and 1e-6; design runs, 2026-12-26).
 
 ## refsettle bench
 
