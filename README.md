@@ -21,11 +21,11 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 7104acd (`.ci/run` under `time`, empty HOME, 8 cores,
-2026-12-26): `signoff run` SIGNOFF PASS for signoff/gyrosar.toml (827 s), signoff/core.toml and
-signoff/cdac.toml; 143 passed, 0 failed; 14.4 minutes and 99.8 CPU-minutes (user 5,913 s, system
-78 s). The clean-clone CI of d9eaee2, whose changes after 7104acd are documents only, gave every
-figure below the same (143 passed, 0 failed, 14.0 minutes, 5,845 CPU-s). Worst over the corners and points each row runs at, unless a corner is named. Source:
+Figures from the clean-clone CI run of commit 9811ba4 (`.ci/run` under `time`, empty HOME, 8 cores,
+2026-12-26, side by side with the clean-clone CI of 06b5a4b): `signoff run` SIGNOFF PASS for
+signoff/gyrosar.toml (4,317 s), signoff/core.toml and signoff/cdac.toml; 156 passed, 0 failed;
+73.1 minutes and 335.4 CPU-minutes (user 19,905 s, system 222 s). Worst over the corners and points
+each row runs at, unless a corner is named. Source:
 "extracted" is a drawn cell (bias and ota2 by layout/core.tcl, one CDAC half by layout/cdac.tcl,
 extracted by Magic, capacitance only) with every other cell on its schematic; "schematic" is the
 xschem netlists with their estimated wire loads; "whole" is spice/gyrosar.spice, which holds bias,
@@ -37,27 +37,29 @@ schematic, refsettle with the drawn cells).
 |---|---|---|---|---|---|
 | buf_pm | >= 50 deg | 51.11 deg | ff_hot, 5 pF, Rz x0.8 (1-5 pF, Rz x0.8/1.0/1.2, every corner) | extracted | bufloop |
 | bias_start | <= 1.0 us | 0.048 us (0.039 tt, 0.038 ff_hot) | ss_cold | extracted | startup |
-| comp_offset | <= 1.5 mV | 1.020 mV (ss_cold 1.060, ff_hot 1.301: own rows below) | tt, 30 mismatch samples | schematic (comp) | trim |
-| comp_offset_raw | stretch, sigma | 2.615 mV | tt, 30 samples | schematic (comp) | trim |
-| wake | <= 6.0 us | 4.184 us | every corner | whole | wake |
+| comp_offset | <= 1.5 mV | 1.4996 mV (sample 25, code 14; the next, 1.225 mV; ss_cold and ff_hot: own rows below) | tt, 30 mismatch samples | in place: comp, vcm, top switches on their schematics, refbuf and both CDAC halves extracted | trim |
+| comp_offset_raw | stretch, sigma | 2.615 mV | tt, 30 samples | schematic (comp alone) | trim |
+| wake | <= 6.0 us | 5.622 us (ss_cold; 5.622 tt and ff_hot) | every corner | whole | wake |
 | dc_codes_typ | <= 2 LSB | 0 LSB at all eight levels | tt, eight levels | whole | dc |
-| dc_codes | <= 2 LSB | 1 LSB (ff_hot level 8: 1001 for 1002; 0 at the other 23) | every corner, eight levels | whole | dc |
-| power | <= 400 uW | 202.7 uW | tt | whole | power |
+| dc_codes | <= 2 LSB | 0 LSB at all 24 | every corner, eight levels | whole | dc |
+| power | <= 400 uW | 202.6 uW | tt | whole | power |
 | pd_current | <= 1.0 uA | 0.441 uA | ff_hot at 85 C, 1.9 V | whole | pd |
-| dc_first (own) | <= 2 LSB | 2 LSB (ff_hot code 1021: 1019; ff_hot code 2: 3; 0 at the other 10) | every corner, codes 2, 444, 700, 1021 | whole | first |
-| dc_mismatch (own) | <= 2 LSB | 1 LSB (sample 3: 64 for 65, 1003 for 1002) | tt, levels 1 and 8, 4 mismatch samples | whole | dc |
-| comp_offset_ss, comp_offset_ff (own) | <= 1.5 mV | 1.060 mV, 1.301 mV | ss_cold, ff_hot, 10 mismatch samples each | schematic (comp) | trim |
+| dc_first (own) | <= 2 LSB | 0 LSB at all 12 | every corner, codes 2, 444, 700, 1021 | whole | first |
+| dc_mismatch (own) | <= 2 LSB | 2 LSB (sample 3: 63 for 65, 1003 for 1002) | tt, levels 1 and 8, 4 mismatch samples | whole | dc |
+| comp_offset_ss (own) | <= 1.5 mV | 0.842 mV (sample 5) | ss_cold, 10 mismatch samples | in place, as comp_offset | trim |
+| comp_offset_ff (own) | <= 1.5 mV | 1.055 mV (sample 2) | ff_hot, 10 mismatch samples | the analog core: refbuf, both CDAC halves extracted, the rest on schematics | trimplace |
+| comp_offset_place (own) | <= 1.5 mV | 1.055 mV (sample 2; 20 samples, 0.10 to 1.06 mV) | ff_hot, 20 mismatch samples | the analog core, as comp_offset_ff | trimplace |
 | refsettle_err (own) | <= 0.25 LSB | 0.025 LSB (0.009 tt) | ss_cold | extracted bias, ota2, CDAC with the rest on schematics | refsettle |
-| enob_mismatch (own) | >= 8.8 bit | 9.61 bit (greatest 9.74) | ff_hot, 10 CDAC mismatch samples | model on each sample's extracted halves | mismatch |
+| enob_mismatch (own) | >= 8.8 bit | 9.60 bit (sample 8; greatest 9.74) | ff_hot, 10 CDAC mismatch samples | model on each sample's extracted halves | mismatch |
 | core_pm (signoff/core.toml) | >= 50 deg | 51.11 deg | ff_hot, 5 pF, Rz x0.8 | extracted | bufloop |
 | cdac_dnl_mid (signoff/cdac.toml) | within +-0.5 LSB | -0.113 LSB (-0.039 at its best corner) | ss_cold | extracted | cdac |
-| enob | >= 8.8 bit | 9.73 bit (9.78 tt, 9.79 ss_cold) | ff_hot (worst corner), -1 dBFS at 61.157 kHz, 4096 points | model | model |
-| enob_stretch | 9.3 bit, stretch | 9.73 bit: met (a stretch row gates nothing) | ff_hot | model | model |
+| enob | >= 8.8 bit | 9.72 bit (9.78 tt, 9.79 ss_cold) | ff_hot (worst corner), -1 dBFS at 61.157 kHz, 4096 points | model | model |
+| enob_stretch | 9.3 bit, stretch | 9.72 bit: met (a stretch row gates nothing) | ff_hot | model | model |
 | model_agree | <= 1 LSB | 0 LSB: the same eight codes as the transistors at each corner (65, 194, 324, 456, 592, 736, 853, 1002) | every corner, the eight levels | model against whole | agree |
 | logic_bench | 0 failures | 0 failures | no corner (Icarus) | RTL and model | logic |
 | logic_reset | 0 unknown output bits | 0 | no corner (Icarus) | RTL | logic |
 | flow_violations | 0 | 0 | slow and fast Liberty | stock flow, routed | flow |
-| flow_setup, flow_hold | >= 0 ns | 15.66 ns, 0.113 ns | worst of ss_n40C_1v60 and ff_100C_1v95, 5 % derate | stock flow, routed | flow |
+| flow_setup, flow_hold | >= 0 ns | 15.49 ns, 0.105 ns | worst of ss_n40C_1v60 and ff_100C_1v95, 5 % derate | stock flow, routed | flow |
 
 The sign-off's own checks of the drawn cells (signoff/core.toml, signoff/cdac.toml): zero DRC
 errors in KLayout and Magic, LVS match for bias, ota2 and the CDAC half (112 devices, the units
@@ -65,8 +67,8 @@ one by one), the planted layout fault caught. Four planted faults, each a patch 
 (tests/faults/), are caught (same run): the Rz strip drawn short (buf_pm: 32.6 deg at ff_hot, 5 pF,
 Rz x0.8; core_pm), the VREFBUF decap written m=20 (refsettle_err: 4.81 LSB at ss_cold), the
 CDAC's bridge drawn as a plain unit in layout/cdac.tcl (enob, through the model: 8.56 bit at
-ff_hot, every corner under 8.8), and the controller's last T+1 vote counted from two votes of three
-(logic_bench: 579 failures).
+ff_hot, every corner under 8.8), and each round of the trim's walk won from its first two votes
+alone (logic_bench: 2,035 failures).
 
 The model's parameters, read by the model bench from its block runs at each corner (same run; with
 no mismatch the two halves read alike, and the table gives one):
@@ -80,29 +82,32 @@ no mismatch the two halves read alike, and the table gives one):
 | comparator trim step, HS shift | 1.67, -0.98 mV | 1.44, -0.85 mV | 1.95, -1.16 mV | thr_15/16/17/16_hs (bisection) |
 | threshold at TRIM 16 | -0.025 mV | -0.029 mV | -0.018 mV | thr_16 |
 | VREFBUF offset, error after the MSB step | -0.22 mV, +0.000 mV | -0.04 mV, +0.036 mV | +0.10 mV, -0.029 mV | refsettle |
-| SNDR, SFDR | 60.7, 80.7 dB | 60.7, 80.5 dB | 60.3, 78.5 dB | model, 4096 points |
-| INL, DNL (histogram, 16 a code) | 0.33, 0.25 LSB | 0.25, 0.19 LSB | 0.33, 0.31 LSB | benches/linearity.py on the same run's parameters |
+| SNDR, SFDR | 60.6, 79.9 dB | 60.7, 80.3 dB | 60.3, 80.0 dB | model, 4096 points |
+| INL, DNL (histogram, 16 a code) | 0.31, 0.25 LSB | 0.22, 0.25 LSB | 0.36, 0.31 LSB | benches/linearity.py on the same run's parameters |
 
 The datasheet's curves are in doc/datasheet.md. The CDAC's mismatch over 100 fixed-seed samples at
-ff_hot (`make mismatch-100`, 2026-12-26, on the tree of commit 67da695, whose CDAC, comparator and
-model are those of 7104acd): least ENOB 9.60 (sample 16), median 9.72.
+ff_hot (`make mismatch-100`, 2026-12-26, on the tree of commit 67da695, whose CDAC and comparator
+are those of 9811ba4; its controller's trim and the model's reading of it are older, and the run was
+not repeated): least ENOB 9.60 (sample 16), median 9.72.
 
 ### Sign-off cost
 
 The cost of `.ci/run` is counted in run-equivalents: its CPU time over that of one frozen reference
 run, the dc bench at tt, level 5 of commit 13e6400 run alone, on the same machine. This machine's
-speed drifts by up to a third within an hour (the reference took 100.5, 114.9, 122.3, 79.2 and
-83.5 CPU-s at 03:34, 05:19, 05:36, 05:50 and 06:08 on 2026-12-26), so the reference is run just
-before and just after the CI run it is set against. The run above: 5,991 CPU-s over 81.3 (79.2 and
-83.5), 73.7 run-equivalents; that of d9eaee2: 5,845 CPU-s over 80.0 (80.6 and 79.3), 73.1; the
-one before them (commit 80bbedd, the agree bench's levels 6-8 not yet the dc bench's): 6,494 CPU-s
-over 118.6 (114.9 and 122.3), 54.8. The clean-clone CI of 13e6400 and of 7104acd run side by side,
-so that both met the same machine (2026-12-26, 06:10 to 06:55, each with an empty HOME; 13e6400
-with the lock's present limits file copied in, so that its model_agree found no agree bench and
-failed, all else as it was): 11,061 and 7,957 CPU-s, 28 % fewer. The bound is 50 run-equivalents,
-40 % under the 84 of commit 13e6400; it is not met (listed: ci_cost). CI prints each whole-circuit run's own
-CPU time (benches/runcpu.py, the decks' last line): a dc run 52-83 CPU-s, wake 163-179, the agree
-bench's one transient of eight levels 262-268, pd 26-28.
+speed drifts within an hour (on 2026-12-26 the reference took 79.2 to 122.3 CPU-s in the morning,
+and 211, 132 and 143 CPU-s at 19:39, 20:30 and 21:49), so a CI run is set against the reference
+run just before and just after it, and against the CI run of another commit in the same hour. The
+run above ran side by side with the clean-clone CI of 06b5a4b (the commit before the trim's
+change), 20:31 to 21:44: 20,127 and 13,312 CPU-s, 51 % more; over the reference's 132 and 143
+CPU-s, 146 and 97 run-equivalents (CI's sixteen-way runs inflate the CPU time of each). The bound
+is 50 run-equivalents, 40 % under the 84 of commit 13e6400; it is not met (listed: ci_cost). Of the
+6,815 CPU-s more, the whole-circuit runs, each 1.45 us longer with the trim's 45 cycles, take 2,643;
+the trim bench in place 1,137 more than the comparator alone; trimplace's 20 runs of the analog
+core 3,109. CI prints each whole-circuit run's own CPU time (benches/runcpu.py, the decks' last
+line): in the run above a dc run 144-240 CPU-s, first 192-218, wake 518-539, the agree bench's one
+transient of eight levels 679-688, pd 63-78. The first clean-clone CI of this change (7215451,
+alone on the machine, 19:43 to 20:25) took 41.8 minutes and 18,473 CPU-s; on two cores its
+simulations would take about two and a half hours if their CPU time held there.
 
 ## What it needs
 
@@ -122,7 +127,7 @@ bench's one transient of eight levels 262-268, pd 26-28.
                   mismatch samples): a 5.9 us transient a level, nproc of them side by side. It
                   says first how long that should take on your machine, prints a line each minute
                   while it runs, each code as its run ends, and at the end how long it took
-                  (a clean clone on 8 cores, 2026-12-26: 62 s, every code right)
+                  (a clean clone on 8 cores, 2026-12-26: 133 s, every code right)
     make test     the tests of the project's measurement scripts, the build, `signoff run` on each
                   configuration in signoff/, the pending list, the CPU time (.ci/run calls this)
 
@@ -266,13 +271,12 @@ Every part of the specification is built, with bias, ota2 and the CDAC drawn, an
 gives SIGNOFF PASS for the three configurations (the CI run named under Results): every binding
 row, the project's own rows, the drawn cells' checks and the four planted faults. signoff/pending
 holds the project's own open review checks, each with its figure: the model leaves out the
-comparator's kickback (model_kickback); the first code at ff_hot is 2 LSB off at code 1021, where
-the design aims at 1 (kickback_ends), and the trim's last comparator reset lands in the first track
-(first_track_reset); through the trim, the comparator's kicks move VCM and VREFBUF more than the
-divider holds them (trim_vref_kick); node L dips below VSSA for about a nanosecond at each track
-start (l_track_dip); L's release before the plates move at the track's end is not tested directly
-(l_release_gap); the trim's residual reaches 1.30 mV at ff_hot against a budget of 1.0
-(trim_nearest_code); the wake row runs with a matched converter (wake_mismatch); the refsettle bench
-does not yet print the VREFBUF node's capacitance range (refsettle); the design run with WAIT cut
-short still shows no wrong code (dr6_wait_cut); and the sign-off's cost, in run-equivalents, is
-above the bound set for it (ci_cost). CI prints the pending list whole.
+comparator's kickback, which no run now shows (model_kickback); node L dips below VSSA for about a
+nanosecond at each track start (l_track_dip); L's release before the plates move at the track's end
+is not tested directly (l_release_gap); the trim's search turns on HS's half step, whose slice and
+the smallest trim slice are small enough for mismatch to move it, so comp_offset reads 1.4996 mV at
+tt sample 25, met within the bench's resolution of the limit (trim_nearest_code); the wake row runs
+with a matched converter (wake_mismatch); the refsettle bench does not yet print the VREFBUF node's
+capacitance range (refsettle); the design run with WAIT cut short still shows no wrong code
+(dr6_wait_cut); and the sign-off's cost, in run-equivalents, is above the bound set for it and
+grew with the trim in place (ci_cost). CI prints the pending list whole.

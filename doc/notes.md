@@ -215,7 +215,10 @@ named.
    bench holds the analog core. Over 38 samples at ff_hot there (the design as it stood, design
    runs at reltol 1e-4 with bypass), samples 20 and 29 failed: code 15 with +1.87 mV where 14 is
    nearest, code 16 with -1.61 mV where 17 is nearest; samples 1 and 5 were a code off within the
-   limit (-1.31 and -1.06 mV).
+   limit (-1.31 and -1.06 mV). The row as committed, on the design as it stood (`signoff sim ...
+   trimplace --corner ff_hot --samples 20` on 06b5a4b with the benches of 9811ba4): missed, 1.8726
+   mV at sample 20, the other 19 from 0.06 to 1.32 mV, TOP_N 0.34 to 0.51 mV below TOP_P at the
+   trim's decisions.
 3. **The bisection did not close at the comparator's input.** The bench stepped its own source,
    but on floating plates each decision's kick left 0.02 to 0.1 mV, so the inputs that the
    comparator saw strayed from the steps and the bracket at its input opened to 0.22 mV (ff_hot
