@@ -164,8 +164,7 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        comparator and 0.41 mV with the real one: the kicks reach VREFBUF through the CDAC. The
        kickback (with the comparator's input-dependent offset) makes up to 2 LSB at the range's
        ends at ff_hot and none at the other codes run
-     - met at 2 LSB (dc_first); the aim of 1 LSB missed at code 1021 at ff_hot (listed:
-       kickback_ends)
+     - met: 0 LSB at both ends at ff_hot since R7.1 (dc_first, CI of 9811ba4)
    * - DR11
      - the sign-off cost 227 CPU-minutes (clean-clone CI on 91a0bb3), near the 120-minute limit on a
        2-core machine
@@ -470,7 +469,7 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - for the comparator's redesign: keep the pair's and the slices' geometry, cut the kick at the
        slices' gates and the tail's clock edge, or a neutralising pair; HS to half a step
      - not run: the comparator is not changed here
-     - open (pending: trim_nearest_code, kickback_ends)
+     - open (pending: trim_nearest_code)
    * - DR19
      - a calibration at power-up has no event but RST_N; a VCM boost driven by the controller would
        take the 32nd bit of d_cosim's output vector
@@ -487,7 +486,7 @@ the clean-clone ``.ci/run`` recorded in the README's results.
      - for the comparator's redesign (kickback at its source); R6.4 finds one cause of the first
        code's error in the trim's last reset
      - first bench at ff_hot (CI): 1019 for 1021, 3 for 2; dc at ff_hot level 8: 1001 for 1002; the agree bench's transistor run, whose frames come after a first, reads 1002 at level 8
-     - open (pending: kickback_ends, first_track_reset)
+     - met (R7.1): 2 and 1021 exact, dc level 8 at ff_hot 1002 (CI of 9811ba4)
    * - R6.1
      - the boost turned off on the edge of the trim's first trial: letting go of its 37 uA lifted
        VREFBUF 36 mV (ss_cold) and 46 mV (ff_hot) and VCM 17-22 mV, so the first comparison saw the
@@ -533,7 +532,7 @@ the clean-clone ``.ci/run`` recorded in the README's results.
        the logic, in its next step
      - reviewer's first bench at ff_hot (codes 1002, 2, 1021) and ss_cold (1021, 2), three copies,
        and the wake bench at ff_hot (1001, 1002, 1001) (2026-12-26)
-     - open (pending: first_track_reset, kickback_ends)
+     - met (R7.1): every first code exact (CI of 9811ba4)
    * - R6.5
      - the documents did not match the changed plan: the results still gave the wake of WAIT 24; the
        RTL said WAIT was set from the wake run, which does not bound it (DR6); the vcm notes gave M1

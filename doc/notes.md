@@ -296,7 +296,7 @@ named.
    comparator's kickback, with its input-dependent offset, still makes up to 1 LSB at the ends of
    the range at ff_hot; with ota2 resized for offset (ota2, note 8) it reads 1019 for 1021 (2 LSB),
    and the ideal comparator still gives 2 and 1021 there. Not mended: the row (dc_first) holds
-   2 LSB and the error sits at the range's ends at ff_hot (listed: kickback_ends).
+   2 LSB and the error sits at the range's ends at ff_hot (listed as kickback_ends until the trim's change: Trim in place, 5).
 
 ## A whole-circuit run that never finished
 
