@@ -275,7 +275,8 @@ def main():
     # the controller's search beside the comparator's own neighbours, then the threshold at the
     # code found in the first conversion frame that follows (benches/trimplace.py)
     import trimplace
-    code, res, d_ctl, figs = trimplace.in_place(work, env, vdd, name="trim_ctrl", template="trim_ctrl.sp")
+    code, res, d_ctl, figs = trimplace.in_place(work, env, vdd, name="trim_ctrl", template="trim_ctrl.sp", cmp="xcmp",
+                                             vcm="vcm")
 
     print(f"raw_offset_mv = {raw * 1e3:.4f}")
     trimplace.print_figures(code, res, figs)

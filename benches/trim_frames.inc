@@ -67,15 +67,15 @@ ru u 0 1e12
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clkc) v(q) v(dif) v(topn) v(topp) v(vcm) v(st) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(clkc) v(q) v(dif) v(topn) v(topp) v(@VCM@) v(st) v(hs) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(ndec)
 stop when v(ndec) > @NSTOP@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-let d1 = @m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
-let d2 = @m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let d1 = @m.@CMP@.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let d2 = @m.@CMP@.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
 echo "delvto_m1 = $&d1"
 echo "delvto_m2 = $&d2"
-wrdata @OUT@ v(clkc) v(q) v(dif) v(topn) v(topp) v(vcm) v(st) v(hs) v(trim4) v(trim3) v(trim2) v(trim1)
+wrdata @OUT@ v(clkc) v(q) v(dif) v(topn) v(topp) v(@VCM@) v(st) v(hs) v(trim4) v(trim3) v(trim2) v(trim1)
 + v(trim0) v(ndec)
 .endc
 .end

@@ -47,23 +47,25 @@ def plate_bisection(vin, dec, n=NBIS + 2, tol=TOL_IN):
     return trim.bisect_threshold(vin, dec, tol)
 
 
-def in_place(work, env, vdd, name="trimplace", template="trimplace.sp", tol=None):
+def in_place(work, env, vdd, name="trimplace", template="trimplace.sp", cmp="xa.xcmp", vcm="xa.vcm", tol=None):
     """The controller's search in place (template, then the controller and its first frame from
     trim_frames.inc), then the threshold at the code found in that first conversion frame, the
-    one that gives the first code after a wake. Returns (code, threshold V, delvto readings,
-    figures)."""
+    one that gives the first code after a wake; cmp is the comparator's instance in the template,
+    vcm the VCM node.
+    Returns (code, threshold V, delvto readings, figures)."""
     if not VVP.is_file():
         raise BenchError(f"{VVP}: no such file (make rtl)")
     ndec = NDEC
     fields = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT, "VVP": VVP,
               "TSTEP": TSTEP, "TSTOP": f"{TSTOP:.6g}", "CHECKED": CHECKED, **(tol or TOL_RUN),
-              "NSTOP": f"{ndec - 0.5:g}", "OUT": f"{name}.dat",
+              "NSTOP": f"{ndec - 0.5:g}", "OUT": f"{name}.dat", "CMP": cmp, "VCM": vcm,
               "S0": f"{SPAN / 2 / trim.WIN_US:.9g}", "C0": f"{trim.CHECK / trim.WIN_US:.9g}",
               "SPAN": f"{SPAN * 1e3:g}m", "CHECK": f"{trim.CHECK * 1e3:g}m"}
     deck = Path(work) / f"{name}.sp"
     deck.write_text(trim.fill(HERE / template, fields) + trim.fill(HERE / "trim_frames.inc", fields))
     delv = trim.run_ngspice(deck, work, f"{name}.dat", stops=True)
-    w = trim.read_wave(Path(work) / f"{name}.dat", NAMES)
+    w = trim.read_wave(Path(work) / f"{name}.dat", [f"v({vcm})" if n == "v(vcm)" else n for n in NAMES])
+    w["v(vcm)"] = w.pop(f"v({vcm})")
     code, t_end = trim.search_code(w, vdd)
     trim.held_at_zero(w["time"], w["v(dif)"], t_end)
     print(f"trimplace: search ended at {t_end * 1e6:.3f} us on code {code}", file=sys.stderr, flush=True)

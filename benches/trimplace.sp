@@ -3,6 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/spice/refbuf.spice
 .include @ROOT@/spice/dac2.spice
+.include @ROOT@/spice/analog.spice
 
 vdd vdda 0 {vdd}
 
@@ -16,23 +17,9 @@ rinn inns vinn 500
 vrzt1 rzt1 0 0
 vrzt0 rzt0 0 0
 
-* the analog core as spice/analog.spice wires it, with the top plates brought out
-xref vdda 0 pd vrefin vrefbuf rzt1 rzt0 refbuf
-xvcm vdda vrefbuf 0 pd st samp hs vcm vcm
-cw_vref vrefbuf 0 60f
-xdn9 vdda 0 dp9 dn9 dinv
-xdn8 vdda 0 dp8 dn8 dinv
-xdn7 vdda 0 dp7 dn7 dinv
-xdn6 vdda 0 dp6 dn6 dinv
-xdn5 vdda 0 dp5 dn5 dinv
-xdn4 vdda 0 dp4 dn4 dinv
-xdn3 vdda 0 dp3 dn3 dinv
-xdn2 vdda 0 dp2 dn2 dinv
-xdn1 vdda 0 dp1 dn1 dinv
-xdn0 vdda 0 dp0 dn0 dinv
-xd vdda 0 vinp vinn vrefbuf vcm pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 topp topn lp ln dac2
-xcmp vdda 0 topn topp clkc q trim4 trim3 trim2 trim1 trim0 hs comp
+* the analog core, its top plates brought out
+xa vdda 0 vrefin vinp vinn rzt1 rzt0 pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ clkc trim4 trim3 trim2 trim1 trim0 hs q topp topn analog
 cq q 0 5f
 
 * the input: 20 fF onto each top plate from a source that moves 60 x -+u/2 from each frame's first

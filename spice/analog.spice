@@ -1,6 +1,7 @@
 * analog: the converter's analog core
+* TOPP, TOPN: the top plates, brought out for benches that reach them; the converter leaves them open
 .subckt analog VDDA VSSA VREFIN VINP VINN RZT1 RZT0 PD SAMP ST DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
-+ CLKC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HS Q
++ CLKC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HS Q TOPP TOPN
 
 * reference buffer and VCM
 xref VDDA VSSA pd VREFIN vrefbuf RZT1 RZT0 refbuf

@@ -31,5 +31,5 @@ adac [d_pd d_samp d_st d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_d
 
 * ---- the analog core (spice/analog.spice)
 xa VDDA VSSA VREFIN VINP VINN RZT1 RZT0 pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ clkc trim4 trim3 trim2 trim1 trim0 hs q analog
++ clkc trim4 trim3 trim2 trim1 trim0 hs q topp topn analog
 .ends gyrosar

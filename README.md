@@ -166,7 +166,7 @@ Each leaf cell is one xschem schematic (xschem/NAME.sch); the levels above are h
 | dac2 | spice/dac2.spice | VDDA VSSA VINP VINN VREF VCM PD SAMP ST DP9..DP0 DPD DN9..DN0 TOPP TOPN LP LN | both halves with their switches, bpph, the top switches, and node L's switches (on TN, and on PD) |
 | comp | xschem/comp.sch | VDDA VSSA INP INN CLKC Q TRIM4..0 HS | StrongARM with the NAND latch; 5-bit trim as slices of the input pair; HS half-step slice |
 | dinv | xschem/dinv.sch | VDDA VSSA A Y | inverter: the N half's plate codes, and the pin buffers |
-| analog | spice/analog.spice | VDDA VSSA VREFIN VINP VINN RZT1 RZT0 PD SAMP ST DP9..DP0 CLKC TRIM4..0 HS Q | refbuf, vcm, dac2, the ten dinv of DN, comp |
+| analog | spice/analog.spice | VDDA VSSA VREFIN VINP VINN RZT1 RZT0 PD SAMP ST DP9..DP0 CLKC TRIM4..0 HS Q TOPP TOPN | refbuf, vcm, dac2, the ten dinv of DN, comp; TOPP and TOPN, the top plates, brought out for benches (open in gyrosar) |
 | gyrosar | spice/gyrosar.spice | VDDA VSSA VREFIN VINP VINN CLK WAKE RST_N RZT1 RZT0 DOUT9..0 VALID | analog + sar_ctrl through d_cosim, two inverters on each pin into the logic |
 | sar_ctrl | rtl/sar_ctrl.sv | clk rst_n wake comp; pd samp st dp[9:0] dn[9:0] clkc trim[4:0] hs dout[9:0] valid | the controller (synthesisable); sar_ctrl_ng.sv packs it for d_cosim, without dn |
 

@@ -279,8 +279,8 @@ at 0.6 V -+ u/2 through 100 ohm, stepped from each frame's SAMP fall to its next
 ## benches/trimplace.py and benches/trimplace.sp
 
 The command bench of comp_offset_place, once for each corner and sample: the comparator trimmed in
-the analog core, wired as spice/analog.spice wires it (reference buffer, vcm cell, the ten DN
-inverters, both halves with their plate switches, bpph, the top and L switches), with both inputs
+the analog core, spice/analog.spice itself with its top plates brought out (reference buffer, vcm
+cell, the ten DN inverters, both halves with their plate switches, bpph, the top and L switches), with both inputs
 at 0.6 V through 500 ohm; the bench's input reaches the top plates through 20 fF from a source at
 60 x -+u/2. Through the wait and the search the plates take the controller's DP; after HS falls
 the bench holds them at the bit 9 trial (mid-scale), so that in the frame the comparator sees the

@@ -202,7 +202,7 @@ named.
    walk and nothing reached one plate alone. Fix: two benches that trim in place, both with the
    controller through d_cosim and the residual read by bisection in the first conversion frame
    after the search, with the plates floating: benches/trimplace.py (bench trimplace, row
-   comp_offset_place, 20 samples at ff_hot) runs the analog core as spice/analog.spice wires it,
+   comp_offset_place, 20 samples at ff_hot) runs the analog core, spice/analog.spice itself,
    the plate switches and VREFBUF included, and puts the bench's input on the top plates through
    20 fF; benches/trim.py (the comp_offset rows) keeps the comparator alone for the raw threshold
    and trims it beside its own neighbours (reference buffer, vcm cell, top switches, both CDAC
