@@ -24,8 +24,10 @@ stage keeps its original 40 uA, and the margin holds over a 1 to 5 pF load with 
 Figures from the clean-clone CI run of commit 9811ba4 (`.ci/run` under `time`, empty HOME, 8 cores,
 2026-12-26, side by side with the clean-clone CI of 06b5a4b): `signoff run` SIGNOFF PASS for
 signoff/gyrosar.toml (4,317 s), signoff/core.toml and signoff/cdac.toml; 156 passed, 0 failed;
-73.1 minutes and 335.4 CPU-minutes (user 19,905 s, system 222 s). Worst over the corners and points
-each row runs at, unless a corner is named. Source:
+73.1 minutes and 335.4 CPU-minutes (user 19,905 s, system 222 s). The clean-clone CI of b82691a
+(the bench's analog core taken from spice/analog.spice, its top plates now ports), alone on the
+machine, gave every figure below the same: 156 passed, 0 failed, 41.1 minutes, 18,070 CPU-s. Worst
+over the corners and points each row runs at, unless a corner is named. Source:
 "extracted" is a drawn cell (bias and ota2 by layout/core.tcl, one CDAC half by layout/cdac.tcl,
 extracted by Magic, capacitance only) with every other cell on its schematic; "schematic" is the
 xschem netlists with their estimated wire loads; "whole" is spice/gyrosar.spice, which holds bias,
@@ -105,9 +107,10 @@ is 50 run-equivalents, 40 % under the 84 of commit 13e6400; it is not met (liste
 the trim bench in place 1,137 more than the comparator alone; trimplace's 20 runs of the analog
 core 3,109. CI prints each whole-circuit run's own CPU time (benches/runcpu.py, the decks' last
 line): in the run above a dc run 144-240 CPU-s, first 192-218, wake 518-539, the agree bench's one
-transient of eight levels 679-688, pd 63-78. The first clean-clone CI of this change (7215451,
-alone on the machine, 19:43 to 20:25) took 41.8 minutes and 18,473 CPU-s; on two cores its
-simulations would take about two and a half hours if their CPU time held there.
+transient of eight levels 679-688, pd 63-78. The clean-clone CI of b82691a, alone on the machine
+(22:17 to 22:58), took 41.1 minutes and 18,070 CPU-s, 111 run-equivalents over the reference's
+162.8 and 162.4 CPU-s before and after it; on two cores its simulations would take about two and a
+half hours if their CPU time held there.
 
 ## What it needs
 
