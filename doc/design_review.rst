@@ -367,13 +367,12 @@ the clean-clone ``.ci/run`` recorded in the README's results.
    * - R4.2
      - buf_pm's 1-5 pF may leave out the VREFBUF decap, or cover the CDAC only to 1.5-2 pF
      - high if so
-     - none needed: bufloop's cload is the whole VREFBUF node, and the design's node holds the decap
-       (2.6-3.3 pF over the cap corners), the CDAC with its switches (about 0.7 pF), vcm's divider
-       cap in series (about 0.4 pF) and the wire (0.08 pF): about 3.7 to 4.5 pF, inside the sweep.
-       M6's headroom at 1.7 V is run at ss_cold (66.2 deg) and at the ff_hot_1v7 crossing (50.77
-       deg, extracted)
+     - bufloop's cload is the whole VREFBUF node: the decap (2.6-3.3 pF over the cap corners), the
+       CDAC with its switches, vcm's divider cap in series and the wire (0.08 pF). The node's whole
+       range is not yet measured. M6's headroom at 1.7 V is run at ss_cold (66.2 deg) and at the
+       ff_hot_1v7 crossing (50.77 deg, extracted)
      - bufloop at 1-5 pF, every corner, extracted (signoff run): 51.11 deg worst; crossings
-     - met; the node's range from the netlist is listed (refsettle)
+     - open (pending: refsettle)
    * - R4.3
      - the README's range of L, about 0 to 1.35 V, is loose (charge balance gives -0.02 to 1.18 V),
        and it did not say that L floats through WAIT and the trim

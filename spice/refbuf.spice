@@ -6,8 +6,8 @@ xbias VDDA VSSA PD ib bias
 xota VDDA VSSA VREFIN VREFBUF VREFBUF ib PD RZT1 RZT0 ota2
 * VREFBUF decap: two 27 x 27 um cap_mim_m3_1 (about 2 x 1.47 pF = 2.95 pF at tt, +-12 % over the
 * cap corners), top plate (capm) on VREFBUF, bottom plate (met3) on VSSA. It bounds the CDAC's charge
-* kick (DR7); with the CDAC and its switches (about 0.7 pF on VREFBUF) the node holds 3.3 to 4.0 pF
-* over the cap corners, inside the 1 to 5 pF range that the phase-margin row (buf_pm) covers.
+* kick (DR7). The node's whole capacitance, with the CDAC, its switches and the vcm cell, is not yet
+* measured (pending: refsettle).
 * mult=2 so that the two units draw their mismatch as two, not one (the kit's model knows no MF)
 xcdec VREFBUF VSSA sky130_fd_pr__cap_mim_m3_1 W=27 L=27 mult=2 m=2
 * estimated wire loads (replaced by extraction once drawn): IB between the cells, VREFBUF to the CDAC

@@ -80,7 +80,7 @@ startup: bias start-up from a supply ramp and from a PD release (row bias_start)
 
 ```
 The bias feeds its next stage, ota2 (IB into ota2's NMOS diode), with ota2 closed as the buffer on
-VREFBUF (3 pF decap + 0.7 pF of CDAC as one load). IB is read through a 0 V ammeter.
+VREFBUF (3.7 pF as one load: the 2.95 pF decap and part of the CDAC). IB is read through a 0 V ammeter.
 
 Supply ramp: 0 -> {vdd} in 10 us with PD low. An on-chip regulator's soft start ramps in 10 us to
 1 ms; 10 us is the fast end of that range. The start-up kick follows the supply through the kick

@@ -191,6 +191,8 @@ codes, before the trim's change; it has not been run there since.
   after WAKE (90 cycles) with a correct code. During the first 9 cycles of the wait its VCM divider
   is boosted and draws 37 uA from the reference buffer, not from VREFIN.
 - RST_N is asynchronous: release it with CLK running; the converter then sleeps until WAKE.
+- Raise WAKE, or release RST_N with WAKE high, only once VDDA is within 1.7 to 1.9 V: the trim runs
+  at each wake and its code holds until the next.
 
 ## What this release leaves open
 
