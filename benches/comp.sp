@@ -39,6 +39,7 @@ rhs hss hs 50
 xdut vdda 0 inp inn clkc q trim4 trim3 trim2 trim1 trim0 hs comp
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
 xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
+* Q's load: the controller's input gate and its wire (estimate)
 cq q 0 5f
 aq [q] [dq] qbridge
 .model qbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)

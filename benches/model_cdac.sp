@@ -40,6 +40,7 @@ xd vdda 0 vinp vinn r vcm lo samp lo d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lo
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tp tn lp ln dac2
 * the comparator as in analog: INP on the N half's TOP, INN on the P half's, TRIM 16
 xc vdda 0 tn tp lo q hi lo lo lo lo lo comp
+* Q's load: the controller's input gate and its wire (estimate)
 cq q 0 5f
 
 .control

@@ -49,6 +49,7 @@ vtrimx trimx 0 0
 vhs hs 0 0
 xa vdda 0 vrefin vinp vinn rzt1 rzt0 pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + clkc trim4 trimx trimx trimx trimx hs q topp topn analog
+* Q's load: the controller's input gate and its wire (estimate)
 cq q 0 5f
 
 .include $ROOT/spice/refbuf.spice

@@ -13,6 +13,7 @@ vrzt0 rzt0 0 0
 
 * reference buffer, VCM, top switches, both CDAC halves on the top plates, comparator
 xref vdda 0 pd vrefin vrefbuf rzt1 rzt0 refbuf
+* VREFBUF wire, analog's estimate
 cw_vref vrefbuf 0 60f
 xvcm vdda vrefbuf 0 pd st samp hs vcm vcm
 xtp topp vcm st 0 vdda topsw
@@ -23,6 +24,7 @@ xcdn topn ln bn bn bn bn bn bn bn bn bn bn bn bn 0 cdac
 xlpd lp 0 pd 0 vdda topsw
 xlnd ln 0 pd 0 vdda topsw
 xcmp vdda 0 topn topp clkc q trim4 trim3 trim2 trim1 trim0 hs comp
+* Q's load: the controller's input gate and its wire (estimate)
 cq q 0 5f
 
 * plates' bottom side: 0.6 V, stepped by -+u/2 (trim_frames.inc) from each frame's first trial edge

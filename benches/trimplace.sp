@@ -20,6 +20,7 @@ vrzt0 rzt0 0 0
 * the analog core, its top plates brought out
 xa vdda 0 vrefin vinp vinn rzt1 rzt0 pd samp st dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + clkc trim4 trim3 trim2 trim1 trim0 hs q topp topn analog
+* Q's load: the controller's input gate and its wire (estimate)
 cq q 0 5f
 
 * the input: 20 fF onto each top plate from a source that moves 60 x -+u/2 from each frame's first

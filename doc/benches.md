@@ -80,7 +80,8 @@ startup: bias start-up from a supply ramp and from a PD release (row bias_start)
 
 ```
 The bias feeds its next stage, ota2 (IB into ota2's NMOS diode), with ota2 closed as the buffer on
-VREFBUF (3.7 pF as one load: the 2.95 pF decap and part of the CDAC). IB is read through a 0 V ammeter.
+VREFBUF (3.7 pF as one load: the 2.95 pF decap and part of the CDAC). IB is read through a 0 V
+ammeter.
 
 Supply ramp: 0 -> {vdd} in 10 us with PD low. An on-chip regulator's soft start ramps in 10 us to
 1 ms; 10 us is the fast end of that range. The start-up kick follows the supply through the kick
@@ -280,8 +281,8 @@ at 0.6 V -+ u/2 through 100 ohm, stepped from each frame's SAMP fall to its next
 
 The command bench of comp_offset_place, once for each corner and sample: the comparator trimmed in
 the analog core, spice/analog.spice itself with its top plates brought out (reference buffer, vcm
-cell, the ten DN inverters, both halves with their plate switches, bpph, the top and L switches), with both inputs
-at 0.6 V through 500 ohm; the bench's input reaches the top plates through 20 fF from a source at
+cell, the ten DN inverters, both halves with their plate switches, bpph, the top and L switches),
+with both inputs at 0.6 V through 500 ohm; the bench's input reaches the top plates through 20 fF from a source at
 60 x -+u/2. Through the wait and the search the plates take the controller's DP; after HS falls
 the bench holds them at the bit 9 trial (mid-scale), so that in the frame the comparator sees the
 bench's input alone. Prints offset_mv, residual_mv, trim_code, in_trim_min_mv and in_trim_max_mv
